@@ -1,0 +1,35 @@
+* chrono-warden dips of the rail to 2.6 V, after release and within the release delay
+.include circuit/chrono_warden.spice
+xdut vdd 0 rst_n rail_ok chrono_warden
+
+* after release: 4, 6 and 10 us wide
+.param dip1=0.5m width1=4u
+.param dip2=0.9m width2=6u
+.param dip3=1.3m width3=10u
+* 100 us into the delay that dip3 started, then late in the next delay
+.param dip4={dip3 + width3 + 100u} width4=6u
+.param dip5={dip4 + width4 + 165u} width5=6u
+* a long one after release
+.param dip6=2.0m width6=30u
+
+.param edge=10n low=2.6
+vsupply source 0 pwl(0 0 10u {vdd}
++ {dip1} {vdd} {dip1 + edge} {low} {dip1 + width1} {low} {dip1 + width1 + edge} {vdd}
++ {dip2} {vdd} {dip2 + edge} {low} {dip2 + width2} {low} {dip2 + width2 + edge} {vdd}
++ {dip3} {vdd} {dip3 + edge} {low} {dip3 + width3} {low} {dip3 + width3 + edge} {vdd}
++ {dip4} {vdd} {dip4 + edge} {low} {dip4 + width4} {low} {dip4 + width4 + edge} {vdd}
++ {dip5} {vdd} {dip5 + edge} {low} {dip5 + width5} {low} {dip5 + width5 + edge} {vdd}
++ {dip6} {vdd} {dip6 + edge} {low} {dip6 + width6} {low} {dip6 + width6 + edge} {vdd}
++ 2.5m {vdd})
+rsource source vdd 10
+creset rst_n 0 1p
+cgood rail_ok 0 100f
+
+.control
+save v(vdd) v(rst_n) v(rail_ok)
+tran 0.1u 2.5m 0 0.5u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok)
+.endc
+.end

@@ -1,0 +1,329 @@
+"""Figures of the chrono-warden benches, read from the tables that each deck writes."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Tables
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    A complex vector takes two columns under one name; it is returned as one complex array.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = numpy.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} names of the header")
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    scale = columns[names[0]]
+    if numpy.any(numpy.diff(numpy.real(scale)) <= 0):
+        raise MeasureError(f"{path}: the scale {names[0]} does not increase")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the table has no column {name}")
+    return table[name]
+
+
+# Waveform primitives
+
+def crossings(time, value, level, edge):
+    """Times at which value passes level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    above = value > level
+    if edge == "rise":
+        found = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for k in found:
+        step = value[k + 1] - value[k]
+        share = (level - value[k]) / step if step else 0.0
+        times.append(time[k] + share * (time[k + 1] - time[k]))
+    return times
+
+
+def first_crossing(time, value, level, edge, after=-math.inf, before=math.inf):
+    for moment in crossings(time, value, level, edge):
+        if after <= moment <= before:
+            return moment
+    return None
+
+
+def last_crossing(time, value, level, edge, after=-math.inf, before=math.inf):
+    found = [moment for moment in crossings(time, value, level, edge) if after <= moment <= before]
+    return found[-1] if found else None
+
+
+def value_at(time, value, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"t = {moment:g} s lies outside the run")
+    return float(numpy.interp(moment, time, value))
+
+
+def window(time, value, start, stop):
+    """Samples between start and stop, with both ends interpolated."""
+    if stop <= start:
+        raise MeasureError("an empty window")
+    inside = (time > start) & (time < stop)
+    times = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.concatenate(([value_at(time, value, start)], value[inside], [value_at(time, value, stop)]))
+    return times, values
+
+
+def average(time, value, start, stop):
+    times, values = window(time, value, start, stop)
+    return float(numpy.trapezoid(values, times) / (stop - start))
+
+
+def fraction(rail, signal):
+    """A signal as a share of the rail, held at zero where the rail is too low to judge."""
+    return numpy.where(rail > 0.1, signal / numpy.maximum(rail, 0.1), 0.0)
+
+
+# Bench figures
+
+HALF = 0.5
+
+
+def trip(table, down, up):
+    """Thresholds, hysteresis and release delay on the slow ramp down from `down` and back up from `up`."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    good = fraction(rail, column(table, "v(rail_ok)"))
+    figures = {}
+    if value_at(time, reset, down) < 0.9:
+        return figures
+    asserted = first_crossing(time, reset, HALF, "fall", after=down, before=up)
+    if asserted is not None:
+        vfall = value_at(time, rail, asserted)
+        figures["vfall"] = vfall
+    crossed = first_crossing(time, good, HALF, "rise", after=up)
+    if crossed is not None:
+        vrise = value_at(time, rail, crossed)
+        figures["vrise"] = vrise
+        if asserted is not None:
+            figures["hyst_mv"] = 1e3 * (vrise - vfall)
+        released = first_crossing(time, reset, HALF, "rise", after=crossed)
+        if released is not None and last_crossing(time, good, HALF, "rise", before=released) == crossed:
+            figures["release_us"] = 1e6 * (released - crossed)
+    return figures
+
+
+def fall(table, start, threshold=2.90):
+    """Time from the rail passing the threshold to reset asserting, on a fall that begins at `start`."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    if value_at(time, reset, start) < 0.9:
+        return {}
+    crossed = first_crossing(time, rail, threshold, "fall", after=start)
+    asserted = first_crossing(time, reset, HALF, "fall", after=start)
+    if crossed is None or asserted is None:
+        return {}
+    return {"t_assert_us": 1e6 * (asserted - crossed)}
+
+
+def powerup(table, low=1.2, high=2.80):
+    """Highest reset while the rail climbs from `low` to `high`, start-up currents at the end, release delay."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    good = fraction(rail, column(table, "v(rail_ok)"))
+    figures = {}
+    start = first_crossing(time, rail, low, "rise")
+    stop = first_crossing(time, rail, high, "rise")
+    if start is not None and stop is not None:
+        figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, stop)[1]))
+    figures["ibias_na"] = 1e9 * abs(float(column(table, "ibias")[-1]))
+    figures["ibg_na"] = 1e9 * abs(float(column(table, "ibg")[-1]))
+    released = first_crossing(time, reset, HALF, "rise")
+    if released is not None:
+        crossed = last_crossing(time, good, HALF, "rise", before=released)
+        if crossed is not None:
+            figures["release_us"] = 1e6 * (released - crossed)
+    return figures
+
+
+def held(table, low=1.2):
+    """Highest reset from the rail passing `low` to the end of a run that must stay in reset."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    start = first_crossing(time, rail, low, "rise")
+    if start is None:
+        return {}
+    return {"rst_max_frac": float(numpy.max(window(time, reset, start, time[-1])[1]))}
+
+
+def dips(table):
+    """Shortest delay from the comparator's return to the release, over every release after the first."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    good = fraction(rail, column(table, "v(rail_ok)"))
+    delays = []
+    for released in crossings(time, reset, HALF, "rise")[1:]:
+        crossed = last_crossing(time, good, HALF, "rise", before=released)
+        if crossed is None:
+            return {}
+        delays.append(released - crossed)
+    if not delays:
+        return {}
+    return {"release_min_us": 1e6 * min(delays), "resets": len(delays)}
+
+
+def step(table, down, up, settle=50e-6):
+    """Lowest reset from release to the end of the run, and the reference's largest excursion through the step."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    reference = column(table, "vref")
+    if value_at(time, reset, down) < 0.9:
+        return {}
+    released = first_crossing(time, reset, HALF, "rise")
+    if released is None:
+        return {}
+    figures = {"rst_min_frac": float(numpy.min(window(time, reset, released + 1e-6, time[-1])[1]))}
+    before = value_at(time, reference, down - 1e-6)
+    excursion = window(time, reference, down, min(up + settle, time[-1]))[1] - before
+    figures["vref_dev_mv"] = 1e3 * float(numpy.max(numpy.abs(excursion)))
+    return figures
+
+
+def supply(table, start, stop, settled="ct", drift=0.01):
+    """Average supply current over a window, once the timing capacitor has stopped moving."""
+    time = column(table, "time")
+    capacitor = column(table, settled)
+    if abs(value_at(time, capacitor, stop) - value_at(time, capacitor, start)) > drift:
+        return {}
+    return {"idd_ua": -1e6 * average(time, column(table, "i(vsupply)"), start, stop)}
+
+
+# Loop gain
+
+def tian(voltage_run, current_run):
+    """Loop gain by Tian's method from the two injections at the break point.
+
+    The series source has its positive node on the load side and the shunt source drives the
+    driver side. In the first run the series source injects 1 V and the shunt source 0 A, in the
+    second the reverse. Each run gives the series source's current and the driver side's voltage.
+    The result is the return ratio T, so a negative-feedback loop has a positive T at low frequency.
+    """
+    current_1, voltage_1 = voltage_run
+    current_2, voltage_2 = current_run
+    determinant = current_1 * voltage_2 - voltage_1 * current_2
+    return -1.0 / (1.0 - 1.0 / (2.0 * determinant - voltage_1 - current_2))
+
+
+def margins(frequency, loop):
+    """Unity-gain frequency, phase margin and gain margin of a return ratio T(f)."""
+    magnitude = numpy.abs(loop)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    phase = phase - 360.0 * round(phase[0] / 360.0)
+    figures = {}
+    if magnitude[0] <= 1.0 or abs(phase[0]) > 90.0:
+        return figures
+    decibels = 20.0 * numpy.log10(magnitude)
+    logf = numpy.log10(frequency)
+    unity = first_crossing(logf, decibels, 0.0, "fall")
+    if unity is not None:
+        figures["ugf_hz"] = 10.0 ** unity
+        figures["pm_deg"] = 180.0 + float(numpy.interp(unity, logf, phase))
+    flip = first_crossing(logf, phase, -180.0, "fall")
+    if flip is not None:
+        figures["gm_db"] = -float(numpy.interp(flip, logf, decibels))
+    return figures
+
+
+def loop(voltage_table, current_table, supply_table, at=1e6):
+    frequency = numpy.real(column(voltage_table, "frequency"))
+    if not numpy.allclose(frequency, numpy.real(column(current_table, "frequency"))):
+        raise MeasureError("the two injections were run at different frequencies")
+    names = ("i(vprobe)", "v(ampout)")
+    transfer = tian([column(voltage_table, name) for name in names], [column(current_table, name) for name in names])
+    figures = margins(frequency, transfer)
+    supply_frequency = numpy.real(column(supply_table, "frequency"))
+    ripple = column(supply_table, "v(vdd)") - column(supply_table, "v(pgate)")
+    gain = numpy.abs(ripple / column(supply_table, "v(vdd)"))
+    if not supply_frequency[0] <= at <= supply_frequency[-1]:
+        raise MeasureError(f"the supply run does not reach {at:g} Hz")
+    figures["psr_db"] = 20.0 * math.log10(float(numpy.interp(math.log10(at), numpy.log10(supply_frequency), gain)))
+    return figures
+
+
+# Command line
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "step", "supply", "loop"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--down", type=float)
+    parser.add_argument("--up", type=float)
+    parser.add_argument("--start", type=float)
+    parser.add_argument("--stop", type=float)
+    options = parser.parse_args(arguments)
+
+    def table(name="waves.txt"):
+        return read_table(os.path.join(options.folder, name))
+
+    def needed(*names):
+        missing = [name for name in names if getattr(options, name) is None]
+        if missing:
+            raise MeasureError(f"{options.bench} needs --{' --'.join(missing)}")
+        return [getattr(options, name) for name in names]
+
+    try:
+        if options.bench == "trip":
+            figures = trip(table(), *needed("down", "up"))
+        elif options.bench == "fall":
+            figures = fall(table(), *needed("start"))
+        elif options.bench == "powerup":
+            figures = powerup(table())
+        elif options.bench == "held":
+            figures = held(table())
+        elif options.bench == "dip":
+            figures = dips(table())
+        elif options.bench == "step":
+            figures = step(table(), *needed("down", "up"))
+        elif options.bench == "supply":
+            figures = supply(table(), *needed("start", "stop"))
+        else:
+            figures = loop(table("voltage.txt"), table("current.txt"), table("supply.txt"))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

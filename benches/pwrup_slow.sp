@@ -1,0 +1,19 @@
+* chrono-warden power-up from 0 V in 10 ms
+.include circuit/chrono_warden.spice
+xdut vdd 0 rst_n rail_ok chrono_warden
+
+vsupply source 0 pwl(0 0 10m {vdd})
+rsource source vdd 10
+creset rst_n 0 1p
+cgood rail_ok 0 100f
+
+.control
+save v(vdd) v(rst_n) v(rail_ok) @n.xdut.xbias.xresistor.nr1[ibody] @n.xdut.xreference.xbandgap.xr3.nr1[ibody]
+tran 2u 10.5m 0 2u
+let ibias = @n.xdut.xbias.xresistor.nr1[ibody]
+let ibg = @n.xdut.xreference.xbandgap.xr3.nr1[ibody]
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) ibias ibg
+.endc
+.end

@@ -1,0 +1,17 @@
+* chrono-warden trip: 1 ms ramps between 3.3 V and 2.6 V
+.include circuit/chrono_warden.spice
+xdut vdd 0 rst_n rail_ok chrono_warden
+
+vsupply source 0 pwl(0 0 10u 3.3 0.6m 3.3 1.6m 2.6 2.6m 3.3 2.8m 3.3)
+rsource source vdd 10
+creset rst_n 0 1p
+cgood rail_ok 0 100f
+
+.control
+save v(vdd) v(rst_n) v(rail_ok)
+tran 0.2u 2.8m 0 0.5u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok)
+.endc
+.end

@@ -1,0 +1,291 @@
+import math
+
+import numpy
+import pytest
+
+import measure
+
+
+def write(path, columns):
+    names, data = [], []
+    for name, values in columns.items():
+        values = numpy.asarray(values)
+        if numpy.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in numpy.array(data).T:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return measure.read_table(str(path))
+
+
+def pulse(time, start, stop):
+    return ((time >= start) & (time < stop)).astype(float)
+
+
+# Tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "waves.txt"))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vdd)\n0 1\n1e-6 nan?\n2e-6 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_ragged_table_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vdd)\n0 1\n1e-6\n2e-6 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    table = write(tmp_path / "waves.txt", {"time": [0, 1, 2], "v(vdd)": [0, 1, 2]})
+    with pytest.raises(measure.MeasureError):
+        measure.trip(table, 0.5, 1.5)
+
+
+def test_complex_columns_join(tmp_path):
+    table = write(tmp_path / "ac.txt", {"frequency": [1.0, 10.0], "v(x)": [1 + 2j, 3 - 4j]})
+    assert table["v(x)"][1] == 3 - 4j
+
+
+# Primitives
+
+def test_crossings_tell_the_edges_apart():
+    time = numpy.linspace(0, 4, 401)
+    value = numpy.interp(time, [0, 1, 2, 3, 4], [0, 2, 0, 2, 0])
+    assert measure.crossings(time, value, 1.0, "rise") == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, value, 1.0, "fall") == pytest.approx([1.5, 3.5])
+
+
+def test_average_of_a_step():
+    time = numpy.linspace(0, 2, 2001)
+    value = numpy.where(time < 1, 1.0, 3.0)
+    assert measure.average(time, value, 0.5, 1.5) == pytest.approx(2.0, abs=2e-3)
+
+
+# Trip
+
+def trip_table(tmp_path, vfall=2.90, vrise=2.96, delay=170e-6):
+    time = numpy.linspace(0, 2.5e-3, 25001)
+    rail = numpy.interp(time, [0, 10e-6, 0.5e-3, 1.5e-3, 2.5e-3], [0, 3.3, 3.3, 2.6, 3.3])
+    falling = time[numpy.argmax((time > 0.5e-3) & (rail < vfall))]
+    rising = time[numpy.argmax((time > 1.5e-3) & (rail > vrise))]
+    good = pulse(time, 20e-6, falling) + pulse(time, rising, 1.0)
+    reset = pulse(time, 200e-6, falling) + pulse(time, rising + delay, 1.0)
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "v(rail_ok)": rail * good})
+
+
+def test_trip_known_thresholds(tmp_path):
+    figures = measure.trip(trip_table(tmp_path), 0.5e-3, 1.5e-3)
+    assert figures["vfall"] == pytest.approx(2.90, abs=1e-3)
+    assert figures["vrise"] == pytest.approx(2.96, abs=1e-3)
+    assert figures["hyst_mv"] == pytest.approx(60, abs=2)
+    assert figures["release_us"] == pytest.approx(170, abs=1)
+
+
+def test_trip_without_release_prints_nothing(tmp_path):
+    table = trip_table(tmp_path)
+    table["v(rst_n)"] = numpy.zeros_like(table["time"])
+    assert measure.trip(table, 0.5e-3, 1.5e-3) == {}
+
+
+# Fall
+
+def test_fall_known_delay(tmp_path):
+    time = numpy.linspace(0, 20e-6, 20001)
+    rail = numpy.interp(time, [0, 5e-6, 5.6e-6, 20e-6], [3.3, 3.3, 2.7, 2.7])
+    crossing = 5e-6 + 0.4e-6
+    reset = numpy.where(time < crossing + 4e-6, 1.0, 0.0)
+    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset})
+    assert measure.fall(table, 5e-6)["t_assert_us"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_fall_needs_a_release_first(tmp_path):
+    time = numpy.linspace(0, 20e-6, 2001)
+    rail = numpy.interp(time, [0, 5e-6, 5.6e-6, 20e-6], [3.3, 3.3, 2.7, 2.7])
+    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": 0 * rail})
+    assert measure.fall(table, 5e-6) == {}
+
+
+# Power-up
+
+def powerup_table(tmp_path, bumps):
+    time = numpy.linspace(0, 500e-6, 50001)
+    rail = numpy.interp(time, [0, 10e-6, 500e-6], [0, 3.3, 3.3])
+    reset = numpy.zeros_like(time)
+    for start, height in bumps:
+        reset += height * pulse(time, start, start + 0.2e-6)
+    reset += pulse(time, 190e-6, 1.0)
+    good = pulse(time, 9e-6, 1.0)
+    return write(tmp_path / "waves.txt", {
+        "time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "v(rail_ok)": rail * good,
+        "ibias": numpy.full_like(time, -47e-9), "ibg": numpy.full_like(time, 130e-9)})
+
+
+@pytest.mark.parametrize("bumps", [[(4e-6, 0.05), (6e-6, 0.3)], [(4e-6, 0.3), (6e-6, 0.05)]])
+def test_powerup_takes_the_highest_bump(tmp_path, bumps):
+    figures = measure.powerup(powerup_table(tmp_path, bumps))
+    assert figures["rst_max_frac"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["ibias_na"] == pytest.approx(47)
+    assert figures["ibg_na"] == pytest.approx(130)
+    assert figures["release_us"] == pytest.approx(181, abs=0.1)
+
+
+# Held and dips
+
+def test_held_sees_a_late_release(tmp_path):
+    time = numpy.linspace(0, 500e-6, 5001)
+    rail = numpy.interp(time, [0, 10e-6, 500e-6], [0, 2.93, 2.93])
+    reset = pulse(time, 300e-6, 1.0)
+    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset})
+    assert measure.held(table)["rst_max_frac"] == pytest.approx(1.0)
+    table["v(rst_n)"] = 0.02 * rail
+    assert measure.held(table)["rst_max_frac"] == pytest.approx(0.02)
+
+
+def dip_table(tmp_path, delays):
+    time = numpy.linspace(0, 2e-3, 200001)
+    rail = numpy.full_like(time, 3.3)
+    good = numpy.ones_like(time)
+    reset = numpy.zeros_like(time)
+    reset += pulse(time, 200e-6, 400e-6)
+    start = 400e-6
+    for delay in delays:
+        good -= pulse(time, start, start + 5e-6)
+        reset += pulse(time, start + 5e-6 + delay, start + 500e-6)
+        start += 500e-6
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "v(rail_ok)": rail * good})
+
+
+@pytest.mark.parametrize("delays", [[180e-6, 30e-6, 150e-6], [150e-6, 180e-6, 30e-6]])
+def test_dips_take_the_shortest_release(tmp_path, delays):
+    figures = measure.dips(dip_table(tmp_path, delays))
+    assert figures["release_min_us"] == pytest.approx(30, abs=0.1)
+    assert figures["resets"] == 3
+
+
+def test_dips_without_a_reset_print_nothing(tmp_path):
+    table = dip_table(tmp_path, [])
+    assert measure.dips(table) == {}
+
+
+# Step
+
+def step_table(tmp_path, dips):
+    time = numpy.linspace(0, 1e-3, 100001)
+    rail = numpy.interp(time, [0, 10e-6, 400e-6, 400.01e-6, 450e-6, 450.01e-6, 1e-3], [0, 3.3, 3.3, 3.1, 3.1, 3.3, 3.3])
+    reference = numpy.full_like(time, 0.6)
+    reset = pulse(time, 200e-6, 1.0)
+    for start, depth, excursion in dips:
+        reset -= depth * pulse(time, start, start + 1e-6)
+        reference += excursion * pulse(time, start, start + 1e-6)
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "vref": reference})
+
+
+@pytest.mark.parametrize("dips", [[(401e-6, 0.05, 0.004), (451e-6, 0.4, -0.009)], [(401e-6, 0.4, -0.009), (451e-6, 0.05, 0.004)]])
+def test_step_takes_the_worst_of_both_edges(tmp_path, dips):
+    figures = measure.step(step_table(tmp_path, dips), 400e-6, 450e-6)
+    assert figures["rst_min_frac"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["vref_dev_mv"] == pytest.approx(9.0, abs=0.01)
+
+
+# Supply
+
+def test_supply_known_current(tmp_path):
+    time = numpy.linspace(0, 2e-3, 2001)
+    table = write(tmp_path / "waves.txt", {"time": time, "i(vsupply)": numpy.full_like(time, -1.2e-6), "ct": numpy.full_like(time, 3.29)})
+    assert measure.supply(table, 1.5e-3, 1.6e-3)["idd_ua"] == pytest.approx(1.2)
+
+
+def test_supply_waits_for_the_capacitor(tmp_path):
+    time = numpy.linspace(0, 2e-3, 2001)
+    table = write(tmp_path / "waves.txt", {"time": time, "i(vsupply)": numpy.full_like(time, -1.2e-6), "ct": 3.3 * time / 2e-3})
+    assert measure.supply(table, 1.5e-3, 1.6e-3) == {}
+
+
+# Loop gain
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def probe_runs(loop_gain, driver=3.0 + 1.0j, load=2.0 - 0.5j):
+    """The two Tian injections into a loop whose driver has output impedance `driver`."""
+    runs = []
+    for injected_voltage, injected_current in ((1.0, 0.0), (0.0, 1.0)):
+        currents, voltages = [], []
+        for gain in numpy.atleast_1d(loop_gain):
+            control = gain * (driver + load) / load
+            matrix = numpy.array([[-1 / driver, -control / driver, 1], [0, -1 / load, -1], [-1, 1, 0]], dtype=complex)
+            driver_voltage, _, current = numpy.linalg.solve(matrix, numpy.array([-injected_current, 0, injected_voltage], dtype=complex))
+            currents.append(current)
+            voltages.append(driver_voltage)
+        runs.append((numpy.array(currents), numpy.array(voltages)))
+    return runs
+
+
+def test_tian_recovers_the_return_ratio():
+    loop_gain = numpy.array([50 * numpy.exp(-0.7j), 0.3 * numpy.exp(-2.5j)])
+    voltage_run, current_run = probe_runs(loop_gain)
+    assert measure.tian(voltage_run, current_run) == pytest.approx(loop_gain)
+
+
+def test_margins_of_a_known_two_pole_loop():
+    frequency = numpy.logspace(0, 8, 1601)
+    gain, first = 1000.0, 1e3
+    unity = 1e6
+    second = unity / math.tan(math.radians(30.0))
+    gain = unity / first * math.sqrt(1 + (unity / second) ** 2)
+    figures = measure.margins(frequency, two_pole(frequency, gain, first, second))
+    assert figures["ugf_hz"] == pytest.approx(unity, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(60.0, abs=0.3)
+    assert "gm_db" not in figures
+
+
+def test_margins_see_a_sign_error():
+    frequency = numpy.logspace(0, 8, 801)
+    figures = measure.margins(frequency, -two_pole(frequency, 1000.0, 1e3, 1e7))
+    assert figures == {}
+
+
+def test_margins_gain_margin_of_three_poles():
+    frequency = numpy.logspace(0, 8, 3201)
+    s = 1j * frequency / 1e5
+    figures = measure.margins(frequency, 4.0 / (1 + s) ** 3)
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(2.0), abs=0.05)
+
+
+def test_loop_figures_from_tables(tmp_path):
+    frequency = numpy.logspace(0, 8, 801)
+    voltage_run, current_run = probe_runs(two_pole(frequency, 3e3, 10.0, 3e4))
+    voltage = write(tmp_path / "voltage.txt", {"frequency": frequency, "i(vprobe)": voltage_run[0], "v(ampout)": voltage_run[1]})
+    current = write(tmp_path / "current.txt", {"frequency": frequency, "i(vprobe)": current_run[0], "v(ampout)": current_run[1]})
+    rail = numpy.ones_like(frequency) * (1 + 0j)
+    supply = write(tmp_path / "supply.txt", {"frequency": frequency, "v(vdd)": rail, "v(pgate)": rail * (1 - 0.01)})
+    figures = measure.loop(voltage, current, supply)
+    assert figures["psr_db"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["ugf_hz"] == pytest.approx(2.0e4, rel=0.2)
+    assert 30 < figures["pm_deg"] < 60
+
+
+def test_command_line_fails_without_a_table(tmp_path, capsys):
+    assert measure.main(["trip", "--folder", str(tmp_path), "--down", "0.5e-3", "--up", "1.5e-3"]) == 2
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    trip_table(tmp_path)
+    assert measure.main(["trip", "--folder", str(tmp_path), "--down", "0.5e-3", "--up", "1.5e-3"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vfall"]) == pytest.approx(2.90, abs=1e-3)
