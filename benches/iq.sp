@@ -8,9 +8,9 @@ creset rst_n 0 1p
 cgood rail_ok 0 100f
 
 .control
-save v(vdd) v(rst_n) i(vsupply) v(xdut.xtimer.ct)
+save v(vdd) v(rst_n) i(vsupply) v(xdut.iref)
 tran 0.5u 1.9m 0 1u
-let ct = v(xdut.xtimer.ct)
+let ct = v(xdut.iref)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(rst_n) i(vsupply) ct

@@ -15,6 +15,18 @@ iprobe 0 ampout dc 0 ac 0
 vsupply source 0 dc {vdd} ac 0
 rsource source vdd 10
 
+* The bias and the core also balance at zero current, and their start-ups act only on a rising
+* rail, so the operating point is steered to the running state. A 1 nA current into each
+* start-up node turns its injector on at zero current, and the running circuit sinks it in the
+* start-up's sense device, away from the loop. The nodesets give the typical node voltages.
+iwake_bias vdd xbias.kick 1n
+iwake_core vdd xreference.xbandgap.kick 1n
+.nodeset v(xbias.nbias)=0.448 v(xbias.pbias)={vdd - 0.809} v(xbias.rtop)=0.037 v(ib_ref)={vdd - 0.997}
+.nodeset v(xreference.va)=0.520 v(xreference.vb)=0.520 v(xreference.xbandgap.q2)=0.465 v(vref)=0.601
+.nodeset v(pgate)={vdd - 1.260} v(ampout)={vdd - 1.260} v(xreference.xamplifier.stage1)={vdd - 0.595} v(xreference.xamplifier.compensation)={vdd - 0.595}
+.nodeset v(xreference.xamplifier.fold_minus)=0.525 v(xreference.xamplifier.fold_plus)=0.525 v(xreference.xamplifier.foot)=0.561 v(xreference.xamplifier.mirror)={vdd - 1.016}
+.nodeset v(xreference.xamplifier.nbias)=1.022 v(xreference.xamplifier.ncascode)=1.222 v(xreference.xamplifier.tail)=1.135 v(xreference.xamplifier.tail_bias)={vdd - 0.729}
+
 .control
 set wr_singlescale
 set wr_vecnames

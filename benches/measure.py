@@ -118,6 +118,19 @@ def fraction(rail, signal):
 HALF = 0.5
 
 
+def rising_crossing(table, released):
+    """When the rail passed the static rising threshold that was in force up to the release.
+
+    The threshold is the settled vref over the tap's share of the rail, both read 1 us before the
+    release while the rising ratio still applies, so the comparator's lag counts in the delay.
+    """
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    before = released - 1e-6
+    share = value_at(time, column(table, "tap"), before) / value_at(time, rail, before)
+    threshold = value_at(time, column(table, "vref"), before) / share
+    return last_crossing(time, rail, threshold, "rise", before=released)
+
+
 def trip(table, down, up):
     """Thresholds, hysteresis and release delay on the slow ramp down from `down` and back up from `up`."""
     time, rail = column(table, "time"), column(table, "v(vdd)")
@@ -136,9 +149,11 @@ def trip(table, down, up):
         figures["vrise"] = vrise
         if asserted is not None:
             figures["hyst_mv"] = 1e3 * (vrise - vfall)
-        released = first_crossing(time, reset, HALF, "rise", after=crossed)
-        if released is not None and last_crossing(time, good, HALF, "rise", before=released) == crossed:
-            figures["release_us"] = 1e6 * (released - crossed)
+    released = first_crossing(time, reset, HALF, "rise", after=up)
+    if released is not None:
+        static = rising_crossing(table, released)
+        if static is not None and static > up:
+            figures["release_us"] = 1e6 * (released - static)
     return figures
 
 
@@ -159,7 +174,6 @@ def powerup(table, low=1.2, high=2.80):
     """Highest reset while the rail climbs from `low` to `high`, start-up currents at the end, release delay."""
     time, rail = column(table, "time"), column(table, "v(vdd)")
     reset = fraction(rail, column(table, "v(rst_n)"))
-    good = fraction(rail, column(table, "v(rail_ok)"))
     figures = {}
     start = first_crossing(time, rail, low, "rise")
     stop = first_crossing(time, rail, high, "rise")
@@ -169,7 +183,7 @@ def powerup(table, low=1.2, high=2.80):
     figures["ibg_na"] = 1e9 * abs(float(column(table, "ibg")[-1]))
     released = first_crossing(time, reset, HALF, "rise")
     if released is not None:
-        crossed = last_crossing(time, good, HALF, "rise", before=released)
+        crossed = rising_crossing(table, released)
         if crossed is not None:
             figures["release_us"] = 1e6 * (released - crossed)
     return figures
@@ -199,6 +213,28 @@ def dips(table):
     if not delays:
         return {}
     return {"release_min_us": 1e6 * min(delays), "resets": len(delays)}
+
+
+def dwell(table, levels, start, length):
+    """Highest reset through each dwell of the rail on the way up; dwells follow each other from `start`."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    figures = {}
+    for index, level in enumerate(levels):
+        begin = start + index * length
+        if abs(value_at(time, rail, begin + 0.5 * length) - level) > 0.05:
+            raise MeasureError(f"the rail is not at {level} V in its dwell")
+        figures[f"rst_max_{level:.1f}".replace(".", "v")] = float(numpy.max(window(time, reset, begin, begin + length)[1]))
+    return figures
+
+
+def late(table, start):
+    """Reset through a fall that begins at `start`, before the release: the highest reset after it."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    figures = {"released_before": float(numpy.max(window(time, reset, time[0] + 1e-6, start)[1]) > HALF)}
+    figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, time[-1])[1]))
+    return figures
 
 
 def step(table, down, up, settle=50e-6):
@@ -283,12 +319,13 @@ def loop(voltage_table, current_table, supply_table, at=1e6):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "step", "supply", "loop"))
+    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "dwell", "late", "step", "supply", "loop"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--down", type=float)
     parser.add_argument("--up", type=float)
     parser.add_argument("--start", type=float)
     parser.add_argument("--stop", type=float)
+    parser.add_argument("--length", type=float)
     options = parser.parse_args(arguments)
 
     def table(name="waves.txt"):
@@ -311,6 +348,10 @@ def main(arguments=None):
             figures = held(table())
         elif options.bench == "dip":
             figures = dips(table())
+        elif options.bench == "dwell":
+            figures = dwell(table(), (2.0, 2.2, 2.4), *needed("start", "length"))
+        elif options.bench == "late":
+            figures = late(table(), *needed("start"))
         elif options.bench == "step":
             figures = step(table(), *needed("down", "up"))
         elif options.bench == "supply":

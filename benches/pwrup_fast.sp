@@ -8,12 +8,14 @@ creset rst_n 0 1p
 cgood rail_ok 0 100f
 
 .control
-save v(vdd) v(rst_n) v(rail_ok) @n.xdut.xbias.xresistor.nr1[ibody] @n.xdut.xreference.xbandgap.xr3.nr1[ibody]
+save v(vdd) v(rst_n) v(rail_ok) v(xdut.tap) v(xdut.vref) @n.xdut.xbias.xresistor.nr1[ibody] @n.xdut.xreference.xbandgap.xr3.nr1[ibody]
 tran 0.1u 0.6m 0 0.2u
+let tap = v(xdut.tap)
+let vref = v(xdut.vref)
 let ibias = @n.xdut.xbias.xresistor.nr1[ibody]
 let ibg = @n.xdut.xreference.xbandgap.xr3.nr1[ibody]
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) ibias ibg
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) tap vref ibias ibg
 .endc
 .end

@@ -8,10 +8,12 @@ creset rst_n 0 1p
 cgood rail_ok 0 100f
 
 .control
-save v(vdd) v(rst_n) v(rail_ok)
+save v(vdd) v(rst_n) v(rail_ok) v(xdut.tap) v(xdut.vref)
 tran 0.2u 2.8m 0 0.5u
+let tap = v(xdut.tap)
+let vref = v(xdut.vref)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(rst_n) v(rail_ok)
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) tap vref
 .endc
 .end

@@ -83,7 +83,9 @@ def trip_table(tmp_path, vfall=2.90, vrise=2.96, delay=170e-6):
     rising = time[numpy.argmax((time > 1.5e-3) & (rail > vrise))]
     good = pulse(time, 20e-6, falling) + pulse(time, rising, 1.0)
     reset = pulse(time, 200e-6, falling) + pulse(time, rising + delay, 1.0)
-    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "v(rail_ok)": rail * good})
+    share = numpy.where(reset > 0.5, 0.6 / 2.90, 0.6 / 2.96)
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "v(rail_ok)": rail * good,
+                                          "tap": share * rail, "vref": numpy.full_like(time, 0.6)})
 
 
 def test_trip_known_thresholds(tmp_path):
@@ -92,6 +94,13 @@ def test_trip_known_thresholds(tmp_path):
     assert figures["vrise"] == pytest.approx(2.96, abs=1e-3)
     assert figures["hyst_mv"] == pytest.approx(60, abs=2)
     assert figures["release_us"] == pytest.approx(170, abs=1)
+
+
+def test_trip_release_counts_from_the_static_threshold(tmp_path):
+    figures = measure.trip(trip_table(tmp_path, vrise=2.98), 0.5e-3, 1.5e-3)
+    assert figures["vrise"] == pytest.approx(2.98, abs=1e-3)
+    # the comparator's 20 mV of lag on a 0.7 mV/us ramp is 29 us of the delay
+    assert figures["release_us"] == pytest.approx(170 + 20 / 0.7, abs=1)
 
 
 def test_trip_without_release_prints_nothing(tmp_path):
@@ -127,9 +136,9 @@ def powerup_table(tmp_path, bumps):
     for start, height in bumps:
         reset += height * pulse(time, start, start + 0.2e-6)
     reset += pulse(time, 190e-6, 1.0)
-    good = pulse(time, 9e-6, 1.0)
     return write(tmp_path / "waves.txt", {
-        "time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "v(rail_ok)": rail * good,
+        "time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "tap": rail * 0.6 / 2.97,
+        "vref": numpy.interp(time, [0, 100e-6, 500e-6], [0, 0.6, 0.6]),
         "ibias": numpy.full_like(time, -47e-9), "ibg": numpy.full_like(time, 130e-9)})
 
 
@@ -139,6 +148,7 @@ def test_powerup_takes_the_highest_bump(tmp_path, bumps):
     assert figures["rst_max_frac"] == pytest.approx(0.3, abs=1e-6)
     assert figures["ibias_na"] == pytest.approx(47)
     assert figures["ibg_na"] == pytest.approx(130)
+    # the rail passes the static threshold of 2.97 V at 9 us
     assert figures["release_us"] == pytest.approx(181, abs=0.1)
 
 
@@ -178,6 +188,40 @@ def test_dips_take_the_shortest_release(tmp_path, delays):
 def test_dips_without_a_reset_print_nothing(tmp_path):
     table = dip_table(tmp_path, [])
     assert measure.dips(table) == {}
+
+
+# Recorded cases
+
+def dwell_table(tmp_path, heights):
+    time = numpy.linspace(0, 3.5e-3, 35001)
+    rail = numpy.interp(time, [0, 10e-6, 1.01e-3, 1.02e-3, 2.02e-3, 2.03e-3, 3.03e-3, 3.04e-3, 3.5e-3],
+                        [0, 2.0, 2.0, 2.2, 2.2, 2.4, 2.4, 3.3, 3.3])
+    reset = numpy.zeros_like(time)
+    for index, height in enumerate(heights):
+        reset += height * pulse(time, 0.6e-3 + index * 1e-3, 0.7e-3 + index * 1e-3)
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset})
+
+
+@pytest.mark.parametrize("heights", [(0.02, 0.5, 0.0), (0.5, 0.02, 0.0)])
+def test_dwell_keeps_each_level_apart(tmp_path, heights):
+    figures = measure.dwell(dwell_table(tmp_path, heights), (2.0, 2.2, 2.4), 0.02e-3, 1e-3)
+    assert [figures["rst_max_2v0"], figures["rst_max_2v2"], figures["rst_max_2v4"]] == pytest.approx(heights, abs=1e-6)
+
+
+def test_dwell_fails_on_a_wrong_schedule(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.dwell(dwell_table(tmp_path, (0, 0, 0)), (2.0, 2.2, 2.4), 0.8e-3, 1e-3)
+
+
+def test_late_fall_sees_a_release_while_low(tmp_path):
+    time = numpy.linspace(0, 400e-6, 40001)
+    rail = numpy.interp(time, [0, 10e-6, 180e-6, 180.6e-6, 400e-6], [0, 3.3, 3.3, 2.7, 2.7])
+    reset = pulse(time, 250e-6, 1.0)
+    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset})
+    figures = measure.late(table, 180e-6)
+    assert figures == {"released_before": 0.0, "rst_max_frac": pytest.approx(1.0)}
+    table["v(rst_n)"] = rail * pulse(time, 170e-6, 182e-6)
+    assert measure.late(table, 180e-6)["released_before"] == 1.0
 
 
 # Step

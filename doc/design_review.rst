@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete cases through it. The plan was fixed for each finding. Later changes to the plan went through the same kind of review, and their findings are in the later tables. Each row names the test or run that covers the finding. A row whose test is not built yet says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Cc tied ``pgate`` to a stage-1 node referenced to ground. The supply step's return edge then moved the mirror gate-source voltage by up to 190 mV and ``vref`` overshot the tap margin. The fall and the slow trip ramp made stage 1 recharge Cc, which cost up to 34 us of assertion time and up to 85 mV of threshold.
+     - serious
+     - Folded first stage with a pmos mirror load and a pmos common-source second stage, so Cc and Rz join two nodes referenced to vdd. Mirrors at about 0.5 V overdrive.
+     - ``step_no_reset``, ``assert_time``, ``vfall`` and ``hysteresis`` at every corner, ``loop.psr_db``. The Rz-shorted fault is not built yet.
+   * - 2
+     - A ready flag at half of ``iref`` only proves ``vref`` above 0.3 V. On the 10 ms ramp the comparator then called a 2.0 V rail good for longer than the release delay.
+     - serious
+     - A rail qualifier on stacked sg13_hv thresholds, independent of ``vref``, holds the discharge until the rail passes 2.1 to 2.7 V. The ready flag stays as a guard against a bandgap that never started.
+     - ``hold_slow`` at every corner, and the recorded dwells at 2.0, 2.2 and 2.4 V (``make dwell``).
+   * - 3
+     - One ``iref`` branch charged C_T and fed the ready flag. Once C_T neared vdd the source left saturation, ready fell and ``rst_n`` pulsed every 170 us.
+     - serious
+     - A separate 10 nA copy ``irdy`` feeds the ready flag.
+     - ``step`` watches ``rst_n`` for 550 us after the step and ``iq`` for 1.9 ms after power-up.
+   * - 4
+     - A CMOS Schmitt trigger on C_T trips at a level that falls with the rail, so a fall late in the release delay released ``rst_n`` on the way down.
+     - serious
+     - C_T is compared with ``vref`` in a current-starved comparator, and the Schmitt trigger squares its decision.
+     - The recorded late fall at every corner (``make late_fall``).
+   * - 5
+     - The refamp offset budget of 0.5 mV needed more area than planned. The kit's matching gave 1.26 mV at the input, 40 mV at the rail, and low-overdrive mirrors added up to 26 mV.
+     - serious
+     - Input pair of at least 400 um² each, folding and load devices at a quarter of the pair's gm, mirrors at 0.5 V overdrive and at least 150 um².
+     - ``vfall_mismatch`` at every corner, ``handcalc`` at tt.
+   * - 6
+     - Ten fixed seeds leave less margin than the plan claimed, and the mismatch row failed for a quarter to over half of the seed sets.
+     - serious
+     - A mismatch budget of at most 26 mV of sigma, with Q1 of 16 and Q2 of 128 separate unit npn.
+     - ``vfall_mismatch`` at every corner.
+   * - 7
+     - A rising threshold of 2.98 V left under 2 mV at the tap on a 3.0 V rail at ss_cold, so the macro might never release.
+     - serious
+     - 60 mV of static hysteresis puts the rising threshold near 2.96 V. The ``fall`` bench prints nothing unless ``rst_n`` was released first.
+     - ``assert_time`` at ss_cold, whose rail is 3.0 V.
+   * - 8
+     - Comparator and tap lag on the 0.7 mV/us trip ramp added to the measured hysteresis and read ``vfall`` low.
+     - serious
+     - At most 10 us of lag per edge, inside the threshold budget.
+     - ``hysteresis`` and ``vfall`` at every corner.
+   * - 9
+     - Extraction drops ``selft=0`` from each npn13G2, so the extracted core could stall at zero current in the cold.
+     - serious
+     - One extracted ``pwrup_fast`` run at ss_cold is timed before any bench's time limit is set, and the build adds ``selft=0`` if the stall appears.
+     - Not built yet: the core is not drawn.
+   * - 10
+     - The 3.6 V rail at ff_hot exceeds the kit's 3.3 V rating of the sg13_hv gate.
+     - serious, fixed in part
+     - Rated lengths on every device whose gate or drain swings with the rail. There is no higher-rated device in the kit, so no clamp is added.
+     - Not built yet: the bench that prints the largest gate and drain voltages at ff_hot.
+   * - 11
+     - A plain Schmitt trigger on a slowly charging C_T conducts microamps for about 200 us around each release.
+     - serious
+     - The Schmitt trigger follows the C_T comparator and switches quickly, both current-starved, and ``iq`` is taken after C_T has settled.
+     - ``supply_current`` at tt.
+   * - 12
+     - The divider's own RC delays the tap by 2 to 3.6 us on the 1 V/us fall, which the assertion budget left out.
+     - minor
+     - A 3 us divider line in the budget, a minimum-width rhigh string and a comparator held to 4 us.
+     - ``assert_time`` at every corner.
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. The plan was changed for each, as described in the plan's changes (Architecture, Changes to the plan), and the changed plan was then reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - Early in power-up ``vref`` and C_T are both near 0 V, so the C_T comparator's offset alone decided ``rst_n``. A part with the wrong offset sign let ``rst_n`` follow the rail up, whatever ``ok``, the qualifier and the ready flag said.
+     - serious
+     - The NAND of ``ok``, qualifier and ready gates the output stage directly, so any low input holds ``rst_n`` low.
+     - ``hold_fast`` and ``hold_slow`` at every corner.
+   * - 14
+     - A dip shorter than the discharge time left C_T part charged, so the next release came about 30 us after the rail returned instead of at least 80 us.
+     - serious
+     - The discharge request is latched until C_T is sensed near 0 V.
+     - ``dip_release`` at every corner, with dips of 4 to 30 us after release and within the delay.
+   * - 15
+     - No row held the release delay after power-up, where the bias and reference start inside the delay.
+     - serious
+     - Rows ``release_fast`` and ``release_slow`` hold the delay after each power-up ramp to 80 to 320 us.
+     - ``release_fast`` and ``release_slow`` at every corner.
+   * - 16
+     - On a fast power-up to 2.93 V the comparator saw the tap above a still-rising ``vref``, selected the falling ratio and released on a rail that never crossed the rising threshold.
+     - serious
+     - ``hys`` comes from the timer and is high while reset is asserted, so the rising ratio applies until release.
+     - ``hold_between`` at every corner.
