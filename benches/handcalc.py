@@ -13,14 +13,33 @@ import measure
 # Devices whose operating point the prediction reads, by their place in the loop bench
 AMPLIFIER = "xreference.xamplifier"
 BANDGAP = "xreference.xbandgap"
-ROLES = {
-    "pair": f"n.{AMPLIFIER}.xpair_minus.nsg13_hv_pmos",
-    "second": f"n.{AMPLIFIER}.xsecond.nsg13_hv_pmos",
-    "sink": f"n.{AMPLIFIER}.xsink.nsg13_hv_nmos",
-    "mirror": f"n.{BANDGAP}.xmirror_a.nsg13_hv_pmos",
+PMOS, NMOS = "nsg13_hv_pmos", "nsg13_hv_nmos"
+DEVICES = {
+    "pair_plus": f"n.{AMPLIFIER}.xinput_plus.{PMOS}",
+    "pair_minus": f"n.{AMPLIFIER}.xinput_minus.{PMOS}",
+    "sink": f"n.{AMPLIFIER}.xsink_plus.{NMOS}",
+    "cascode": f"n.{AMPLIFIER}.xcascode_plus.{NMOS}",
+    "load": f"n.{AMPLIFIER}.xload_stage1.{PMOS}",
+    "second": f"n.{AMPLIFIER}.xsecond.{PMOS}",
+    "sink_out": f"n.{AMPLIFIER}.xsink_out.{NMOS}",
+    "mirror_a": f"n.{BANDGAP}.xma.{PMOS}",
+    "mirror_b": f"n.{BANDGAP}.xmb.{PMOS}",
+    "mirror_c": f"n.{BANDGAP}.xmc.{PMOS}",
+    "copy_ref": f"n.{BANDGAP}.xmiref.{PMOS}",
+    "copy_ready": f"n.{BANDGAP}.xmirdy.{PMOS}",
 }
-NODE_ONE = ()
-PARAMETERS = ("gm", "gds", "cgg", "cdd", "cjd")
+MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd")
+UNITS = {"q1": (f"q.{BANDGAP}.xq.xq1_001.qnpn13g2", 16), "q2": (f"q.{BANDGAP}.xq.xq2_001.qnpn13g2", 128)}
+NPN_VALUES = ("gm", "cbe", "cbep")
+RESISTORS = {"rz": f"n.{AMPLIFIER}.xzero.nr1", "r_one": f"n.{BANDGAP}.xr1.nr1", "r_two": f"n.{BANDGAP}.xr2a.nr1"}
+RESISTOR_VALUES = ("r_dc", "a1", "p1")
+CAPACITOR = f"c.{AMPLIFIER}.xmiller.c1"
+
+# rppd parasitics per end of the kit's model card (ca, cp) and each npn13G2 unit's substrate capacitor
+RPPD_AREA = 90e-18 / 1e-12
+RPPD_PERIMETER = 25e-18 / 1e-6
+NPN_SUBSTRATE = 2.30e-14 - 1.50e-15
+PGATE_WIRE = 20e-15
 
 
 # Two-node analysis
@@ -98,6 +117,61 @@ def read_point(log):
     return values
 
 
+def probes():
+    """(name, ngspice expression) for every value the prediction reads."""
+    items = [(f"{role}_{value}", f"@{path}[{value}]") for role, path in DEVICES.items() for value in MOS_VALUES]
+    items += [(f"{unit}_{value}", f"@{path}[{value}]") for unit, (path, _) in UNITS.items() for value in NPN_VALUES]
+    items += [(f"{name}_{value}", f"@{path}[{value}]") for name, path in RESISTORS.items() for value in RESISTOR_VALUES]
+    items.append(("cc", f"@{CAPACITOR}[capacitance]"))
+    return items
+
+
+def resistor_end(point, name):
+    """Capacitance at one end of an rppd resistor, from the areas that the model reports."""
+    return RPPD_AREA * point[f"{name}_a1"] + RPPD_PERIMETER * point[f"{name}_p1"]
+
+
+def small_signal(point):
+    """The two-node and feedback network values from the operating point."""
+    value = point.get
+    fold = value("sink_gds") + value("pair_plus_gds")
+    cascode = value("cascode_gm") + value("cascode_gmb") + value("cascode_gds")
+    stage_one = value("load_gds") + value("cascode_gds") * fold / (cascode + fold)
+    gates = ("mirror_a", "mirror_b", "mirror_c", "copy_ref", "copy_ready")
+    q1_count, q2_count = UNITS["q1"][1], UNITS["q2"][1]
+    unit = {name: value(f"{name}_cbe") + value(f"{name}_cbep") + NPN_SUBSTRATE for name in UNITS}
+    return {
+        "gm1": 0.5 * (value("pair_plus_gm") + value("pair_minus_gm")),
+        "gm2": value("second_gm"),
+        "r1": 1.0 / stage_one,
+        "rl": 1.0 / (value("second_gds") + value("sink_out_gds")),
+        "c1": value("second_cgg") + abs(value("load_cdd")) + abs(value("cascode_cdd")) + resistor_end(point, "rz"),
+        "cl": sum(value(f"{gate}_cgg") for gate in gates) + abs(value("second_cdd")) + abs(value("sink_out_cdd")) + PGATE_WIRE,
+        "cc": value("cc"),
+        "rz": value("rz_r_dc"),
+        "gm_mirror": 0.5 * (value("mirror_a_gm") + value("mirror_b_gm")),
+        "ga": q1_count * value("q1_gm") + value("mirror_a_gds"),
+        "ca": value("pair_minus_cgg") + abs(value("mirror_a_cdd")) + q1_count * unit["q1"] + 2.0 / 3.0 * resistor_end(point, "r_two"),
+        "gb": value("mirror_b_gds"),
+        "cb": value("pair_plus_cgg") + abs(value("mirror_b_cdd")) + 2.0 / 3.0 * resistor_end(point, "r_two") + resistor_end(point, "r_one"),
+        "r_one": value("r_one_r_dc"),
+        "gq2": q2_count * value("q2_gm"),
+        "cq2": q2_count * unit["q2"] + resistor_end(point, "r_one"),
+        "r_two": value("r_two_r_dc"),
+    }
+
+
+def deck(header, netlist, loop_bench):
+    """The loop bench's circuit with an operating-point print-out and the two Tian runs."""
+    with open(loop_bench) as handle:
+        body = handle.read()
+    circuit = body[body.index("\n") + 1:body.index(".control")]
+    echoes = "\n".join(f"let value = {expression}\necho \"hand_{name} = $&value\"" for name, expression in probes())
+    control = body[body.index(".control"):body.index(".endc")]
+    control = control.replace("set wr_singlescale", f"op\n{echoes}\nset wr_singlescale", 1)
+    return f"* handcalc\n.include {header}\n.include {netlist}\n{circuit}{control}.endc\n.end\n"
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -105,7 +179,35 @@ def main():
     if not (folder and header and netlist):
         print("handcalc: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
-    raise SystemExit("handcalc: the operating-point read-out is not wired yet")
+    path = os.path.join(folder, "handcalc.sp")
+    with open(path, "w") as handle:
+        handle.write(deck(header, netlist, os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.sp")))
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "handcalc.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    try:
+        if result.returncode != 0 or "Error" in result.stdout:
+            raise measure.MeasureError("ngspice failed; see handcalc.log")
+        point = read_point(result.stdout)
+        missing = [name for name, _ in probes() if name not in point]
+        if missing:
+            raise measure.MeasureError(f"the operating point lacks {', '.join(missing[:4])}")
+        voltage = measure.read_table(os.path.join(folder, "voltage.txt"))
+        current = measure.read_table(os.path.join(folder, "current.txt"))
+        frequency = numpy.real(voltage["frequency"])
+        names = ("i(vprobe)", "v(ampout)")
+        simulated = measure.margins(frequency, measure.tian([voltage[n] for n in names], [current[n] for n in names]))
+        hand = predict(small_signal(point), frequency)
+        figures = compare(hand, simulated)
+    except measure.MeasureError as error:
+        print(f"handcalc: {error}", file=sys.stderr)
+        return 2
+    figures.update({"p1_hz": hand["p1_hz"], "p2_hz": hand["p2_hz"], "z_hz": hand["z_hz"],
+                    "pm_hand_deg": hand["pm_deg"], "pm_ngspice_deg": simulated["pm_deg"],
+                    "ugf_hand_hz": hand["ugf_hz"], "ugf_ngspice_hz": simulated["ugf_hz"]})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

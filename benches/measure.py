@@ -285,7 +285,9 @@ def margins(frequency, loop):
     phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
     phase = phase - 360.0 * round(phase[0] / 360.0)
     figures = {}
-    if magnitude[0] <= 1.0 or abs(phase[0]) > 90.0:
+    # A negative-feedback loop starts between 0 and -90 degrees, or a little past -90 with its
+    # dominant pole below the first frequency. Anything else is a loop of the wrong sign.
+    if magnitude[0] <= 1.0 or not -120.0 < phase[0] < 45.0:
         return figures
     decibels = 20.0 * numpy.log10(magnitude)
     logf = numpy.log10(frequency)

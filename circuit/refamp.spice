@@ -21,6 +21,9 @@ xboost_kick vdd boost_gate cap_cmim w=10u l=10u $ 150 fF, about 50 nA on a 10 us
 xboost_replica boost_gate boost_gate boost_level vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the follower
 xboost_level boost_level boost_level vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ five sink diodes, for the kick current
 xboost vdd boost_gate nbias vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower
+* The bleed empties boost_gate once nbias is up. Without it the node has no DC level of its
+* own, and an operating point can leave the follower on and the amplifier at ten times its current.
+xboost_bleed boost_gate nbias vss vss sg13_hv_nmos w=0.3u l=200u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of the sink diode, off until nbias rises
 
 * input pair
 xinput_plus fold_plus inp tail tail sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 400 um2 for offset, weak inversion

@@ -298,10 +298,17 @@ def test_margins_of_a_known_two_pole_loop():
     assert "gm_db" not in figures
 
 
-def test_margins_see_a_sign_error():
+@pytest.mark.parametrize("first", [1e3, 1e-3])
+def test_margins_see_a_sign_error(first):
     frequency = numpy.logspace(0, 8, 801)
-    figures = measure.margins(frequency, -two_pole(frequency, 1000.0, 1e3, 1e7))
-    assert figures == {}
+    assert measure.margins(frequency, -two_pole(frequency, 1000.0, first, 1e7)) == {}
+
+
+def test_margins_with_the_dominant_pole_below_the_band():
+    frequency = numpy.logspace(1, 8, 701)
+    figures = measure.margins(frequency, two_pole(frequency, 1e7, 1e-3, 1e5))
+    assert figures["ugf_hz"] == pytest.approx(1e4 * 0.995, rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(0.1)), abs=0.5)
 
 
 def test_margins_gain_margin_of_three_poles():
