@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: test check signoff characterise npn recorded dwell late_fall clean
+.PHONY: test check signoff characterise npn divider recorded dwell late_fall clean
 
 test: check signoff
 
@@ -21,6 +21,9 @@ characterise: signoff recorded
 
 npn:
 	$(PYTHON) circuit/npn_array.py
+
+divider:
+	$(PYTHON) circuit/divider.py
 
 # Longer cases, outside CI; their tables are committed, failures too
 recorded: dwell late_fall

@@ -33,7 +33,7 @@ cgood rail_ok 0 100f
 
 .control
 save v(vdd) v(rst_n) v(rail_ok)
-tran 0.1u 3.7m 0 0.5u
+tran 0.1u 3.7m 0 0.3u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(rst_n) v(rail_ok)

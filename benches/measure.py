@@ -228,9 +228,14 @@ def dwell(table, levels, start, length):
     return figures
 
 
-def late(table, start):
-    """Reset through a fall that begins at `start`, before the release: the highest reset after it."""
+def late(table, start=None):
+    """Reset through a fall that begins at `start`, before the release: the highest reset after it.
+
+    Without `start`, the deck's own fall_start column gives it.
+    """
     time, rail = column(table, "time"), column(table, "v(vdd)")
+    if start is None:
+        start = float(column(table, "fall_begin")[0])
     reset = fraction(rail, column(table, "v(rst_n)"))
     figures = {"released_before": float(numpy.max(window(time, reset, time[0] + 1e-6, start)[1]) > HALF)}
     figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, time[-1])[1]))
@@ -353,7 +358,7 @@ def main(arguments=None):
         elif options.bench == "dwell":
             figures = dwell(table(), (2.0, 2.2, 2.4), *needed("start", "length"))
         elif options.bench == "late":
-            figures = late(table(), *needed("start"))
+            figures = late(table(), options.start)
         elif options.bench == "step":
             figures = step(table(), *needed("down", "up"))
         elif options.bench == "supply":

@@ -16,6 +16,9 @@ xbuffer_p2 rail_ok okd vdd vdd sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.6
 xbuffer_n2 rail_ok okd vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 100 fF in under 100 ns
 
 * estimated wire loads
+* The rail carries the nwell under Rz (about 15000 um2) and the other pmos wells, and the supply
+* wiring, so about 2 pF. Without it the rst_n edges kick the rail through the source resistance.
+cwire_rail vdd vss 2p
 cwire_vref vref vss 40f $ reference to comparator and timer
 cwire_tap tap vss 10f
 cwire_ok ok vss 15f

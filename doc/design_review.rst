@@ -110,3 +110,48 @@ These cases were found by reading the plan and the specification. The plan was c
      - serious
      - ``hys`` comes from the timer and is high while reset is asserted, so the rising ratio applies until release.
      - ``hold_between`` at every corner.
+
+Third review
+------------
+
+The changed plan (Architecture, Changes to the plan) was reviewed against the specification before it was built, by working concrete cases through it. The changes to hysteresis, the hold at 2.93 V, a bandgap that never starts and a fall within the release delay held up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - A request of a few hundred nanoseconds after release lets ``rst_n`` fall, rise again as soon as the request ends (the release path still says release), and fall once more when the C_T comparator catches up. The chip sees a runt reset and a release 0.1 us after the rail's return.
+     - serious
+     - The latched discharge gates the output stage as well as the request, so ``rst_n`` stays low until C_T has been emptied and charged again.
+     - ``dip_release`` at every corner, with dips of 4 to 10 us across the width that the comparator starts to see. A runt release reads as a delay far below 80 us.
+   * - 18
+     - On the 10 us ramp at ss_cold the planned release delay is 240 us from C_T alone, and the reference's start-up adds 50 to 80 us more, which reaches the 320 us limit.
+     - serious
+     - The amplifier's sink bias is charged by a follower that the rising rail kicks, so the reference settles about 55 us after the rail. C_T stays at 3 pF for now.
+     - ``release_fast`` at every corner.
+   * - 19
+     - On the 10 ms ramp the release delay depends on the crossing it is counted from: 10 mV of threshold is 33 us of delay.
+     - minor
+     - The delay is counted from the rail's crossing of the static rising threshold in force, vref over the tap's share of the rail, read 1 us before the release, so the comparator's lag counts in the delay.
+     - ``test_trip_release_counts_from_the_static_threshold`` in ``tests/test_measure.py``, and ``release``, ``release_fast`` and ``release_slow`` at every corner.
+   * - 20
+     - A dip the comparator cannot see cannot restart the delay, so a rule on the rail's return would fail a circuit that behaves as designed.
+     - minor
+     - The dip figure counts each release from the comparator's last return, so only dips that were seen are held to 80 us.
+     - ``test_dips_take_the_shortest_release`` and ``dip_release``.
+   * - 21
+     - With the output gated by the request, a glitch of about 0.1 us on the qualifier or the ready flag becomes a full reset, where C_T used to absorb it.
+     - minor
+     - None yet, because no such glitch has been seen. The step bench does not yet print the NAND's inputs.
+     - ``step_no_reset`` at every corner. Printing the NAND inputs through the step is not built yet and is listed in ``signoff/pending``.
+   * - 22
+     - The ratio is now selected by the reset state, so a model whose hysteresis sits in the comparator trips 61 mV lower on a fall within the release delay.
+     - minor
+     - The model is not built yet. Its hysteresis state belongs in the timer.
+     - ``model_agreement``, not built yet.

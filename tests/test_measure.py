@@ -222,6 +222,11 @@ def test_late_fall_sees_a_release_while_low(tmp_path):
     assert figures == {"released_before": 0.0, "rst_max_frac": pytest.approx(1.0)}
     table["v(rst_n)"] = rail * pulse(time, 170e-6, 182e-6)
     assert measure.late(table, 180e-6)["released_before"] == 1.0
+    table["fall_begin"] = numpy.full_like(time, 180e-6)
+    assert measure.late(table)["released_before"] == 1.0
+    del table["fall_begin"]
+    with pytest.raises(measure.MeasureError):
+        measure.late(table)
 
 
 # Step

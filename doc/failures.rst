@@ -1,0 +1,73 @@
+Design failures
+===============
+
+Each failure met while the first circuits were built is kept here with its cause and its fix. Figures are from schematic simulations of the block or of the whole macro at the corner named.
+
+Bias
+----
+
+Bias current 25 % low
+   The beta multiplier was sized for n Vt ln K / R and gave 38 nA instead of 50 nA. With the nmos bulks on vss the current is Vt ln K / R. The resistor was reduced to 0.93 MΩ and the outputs made 1:1 copies, for 39 nA in the loop and 40 nA on each output.
+
+Outputs moved 10 % with the rail
+   With nmos of L = 4 um and pmos of L = 20 um the outputs moved 9.7 % between 1.7 and 3.6 V. Doubling both lengths cut this to 4.5 %.
+
+Bandgap
+-------
+
+Start-up lost to the amplifier
+   The first start-up pulled ``pgate`` down directly. At release the wound-up amplifier drove ``pgate`` to vdd and the core fell back to zero with nothing to re-arm the start-up. The start-up now injects current into ``va``, so that the amplifier itself pulls ``pgate`` down, and it is sensed on ``vref``.
+
+vref rose 23 mV over 0 to 70 C
+   The planned R1 and R2 gave a PTAT slope, because the npn13G2 Vbe slope is only about −1.8 mV/K at these currents. R1 and R2 were retuned to 0.84 and 8.0 MΩ, which leaves 0.16 mV over the range at tt.
+
+Reference amplifier
+-------------------
+
+Nulling resistor on the substrate
+   Rz's 0.7 pF to the substrate held stage 1 to ground on a 10 ns rail step. The second stage cut off, ``pgate`` sagged and ``vref`` moved by 90 mV. Rz is now drawn over an nwell tied to vdd, with its bulk pin on vdd, which brought the step to 0.1 mV in the block bench.
+
+Folding sinks smaller than the tail
+   With 30 nA sinks under a 40 nA tail, a fully steered input left the excess current no path. The fold node rose to the tail, both cascodes cut off, stage 1 floated and the reference stayed at 40 mV with the bandgap start-up injecting 2.7 uA. Each sink now carries 54 nA, more than the whole tail.
+
+Sink bias slow to settle
+   ``nbias`` carries about 4.6 pF of long sink gates and was charged by a 10 nA feed, so the sinks stayed off for about 150 us while the tail pumped the fold nodes to 2.6 V. The reference settled about 200 us after the rail, which left no room for the release delay. A follower from vdd, kicked by the rising rail and clamped one threshold above the sink-diode level, now charges ``nbias``, and the tail is copied from ``nbias`` so it cannot run ahead of the sinks. The reference settles about 55 us after the rail at every corner.
+
+Tail pumped by the bias start-up
+   While the bias start-up overdrives ``ib_ref`` for about 20 us, a tail copied from ``ib`` ran at several times 40 nA and pulled ``vb`` negative through the pair's gate capacitance. Taking the tail from ``nbias`` fixed it.
+
+Boost follower left on at the operating point
+   The boost node has no DC level of its own, and a DC operating point left the follower on, ``nbias`` at 1.8 V and the amplifier at ten times its current. A bleed device copied from the sink diode now empties the node once ``nbias`` is up.
+
+Divider, comparator and timer
+-----------------------------
+
+Qualifier spread over corners
+   Three weak-inversion pmos diodes and a weak-inversion sensor spread the qualifier's level from 2.00 to 2.77 V. One pmos diode and one sensing nmos in strong inversion give 2.41 to 2.68 V.
+
+Comparator too slow at 20 mV
+   A gain device of 1/50 um put about 150 fF on stage 1 and gave 10.7 and 22 us. A 0.3/6 um device brought the delay under 3 us.
+
+Comparator input pair in triode
+   Stage 1 swung up to the tail and drove the input device into triode. Diode clamps to the mirror node, off near balance, now stop it.
+
+Divider lag at ss_cold
+   A 0.39 pF wire-load estimate gave 4.0 us of tap lag, because the rhigh model already carries about 0.6 pF. The estimate was reduced to 28 loads of 3.5 fF.
+
+Qualifier high at a low rail
+   At power-up the qualifier output rose to about 1.2 V on a 1 to 3 V rail, because its starved pull-down waited for a slow bias node. The qualifier's Schmitt trigger now has an unstarved pull-down.
+
+Ready threshold too high
+   The ready flag needed 8.4 nA of ``irdy``, so a bandgap at 85 % of its current would not have flagged ready. The sink was halved, which gives 4.2 nA.
+
+Runt release after a short request
+   A request shorter than the release path's reset could let ``rst_n`` rise again for a moment before C_T was emptied. The latched discharge now gates the output stage as well as the request.
+
+Simulation
+----------
+
+Timestep too small at the timer's logic
+   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which only names the device with the largest truncation error. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so every logic node now carries an estimated 20 fF and the triggers' inner nodes 50 fF. The remaining stops came from nodes that carry almost no current near 0 V, and the sign-off options were set to ``method=gear reltol=1e-4 abstol=1e-10 vntol=1e-4 trtol=1``.
+
+Loop operating point at zero current
+   The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench now takes its operating point from a 400 us transient from 0 V (ngspice's ``optran``). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.
