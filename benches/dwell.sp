@@ -9,7 +9,7 @@ cgood rail_ok 0 100f
 
 .control
 save v(vdd) v(rst_n) v(rail_ok)
-tran 0.5u 3.5m 0 2u
+tran 0.5u 3.5m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(rst_n) v(rail_ok)

@@ -61,9 +61,9 @@ xdisp discharge notdischarge vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0
 xdisn discharge notdischarge vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * C_T, charged by iref
-* 2.2 pF rather than 3 pF, because the reference and the qualifier take about 80 us to start
+* 2.0 pF rather than 3 pF, because the reference and the qualifier take about 80 us to start
 * at ss_cold, and the whole delay after a 10 us power-up must stay under 320 us.
-xtiming iref vss cap_cmim w=38.3u l=38.3u $ 2.2 pF
+xtiming iref vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
 xempty iref discharge vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Empty sense. The C_T side of the pair is eight times wider, which offsets the pair by

@@ -51,6 +51,8 @@ Each block is one hand-written SPICE subcircuit in ``circuit/``. Currents are at
 Normal operation
 ----------------
 
+C_T is 2.0 pF and ``iref`` 10 nA, so the charge from 0 V to ``vref`` takes about 120 us, and the start of the bias, the reference, the qualifier and the comparator adds about 60 us at tt and 80 us at ss_cold after a fast power-up.
+
 At power-up C_T starts empty and the discharge holds it empty while any of ``ok``, the qualifier and the ready flag is low. The qualifier does not use ``vref``. It stays low until the rail passes a level between 2.1 and 2.7 V, which lies above the rail at which the bandgap has settled and below the lowest rising threshold. The ready flag catches a bandgap that never started. Once all three are high and the discharge latch has seen C_T near 0 V, ``iref`` charges C_T, and the release comes when C_T reaches ``vref``. This level does not move with the rail, so a fall that arrives late in the delay cannot trip the release on its way down.
 
 While reset is asserted, ``hys`` is high and the divider uses its rising ratio. After the release it uses the falling ratio, so the rising threshold sits about 60 mV above the falling one. When the rail falls through the falling threshold, the comparator drops ``ok``, the NAND forces ``rst_n`` low and starts the discharge, and ``hys`` rises, which moves the tap further down.

@@ -29,7 +29,7 @@ First review
      - One ``iref`` branch charged C_T and fed the ready flag. Once C_T neared vdd the source left saturation, ready fell and ``rst_n`` pulsed every 170 us.
      - serious
      - A separate 10 nA copy ``irdy`` feeds the ready flag.
-     - ``step`` watches ``rst_n`` for 550 us after the step and ``iq`` for 1.9 ms after power-up.
+     - ``step`` watches ``rst_n`` from the release to 1.2 ms, 550 us past the step, and ``iq`` runs to 1.9 ms.
    * - 4
      - A CMOS Schmitt trigger on C_T trips at a level that falls with the rail, so a fall late in the release delay released ``rst_n`` on the way down.
      - serious
@@ -133,7 +133,7 @@ The changed plan (Architecture, Changes to the plan) was reviewed against the sp
    * - 18
      - On the 10 us ramp at ss_cold the planned release delay is 240 us from C_T alone, and the reference's start-up adds 50 to 80 us more, which reaches the 320 us limit.
      - serious
-     - The amplifier's sink bias is charged by a follower that the rising rail kicks, so the reference settles about 55 us after the rail. C_T stays at 3 pF for now.
+     - The amplifier's sink bias is charged by a follower that the rising rail kicks, so the reference settles about 55 us after the rail, and C_T is 2.0 pF instead of 3 pF.
      - ``release_fast`` at every corner.
    * - 19
      - On the 10 ms ramp the release delay depends on the crossing it is counted from: 10 mV of threshold is 33 us of delay.

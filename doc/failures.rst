@@ -60,6 +60,12 @@ Qualifier high at a low rail
 Ready threshold too high
    The ready flag needed 8.4 nA of ``irdy``, so a bandgap at 85 % of its current would not have flagged ready. The sink was halved, which gives 4.2 nA.
 
+Release delay too long after a fast power-up
+   With C_T at 3 pF the release came 376 us after the rail's rising crossing on the 10 us ramp at ss_cold, because the reference, the qualifier and the comparator take about 80 us to start there and the C_T comparator adds its own delay. C_T is now 2.0 pF, which keeps the slowest case under 320 us and the fastest trip release above 80 us.
+
+Falling threshold low under mismatch
+   The comparator's lag on the 1 ms ramp read the falling threshold about 12 mV below its static value, and three of the thirty mismatch samples fell under 2.80 V. Rs was cut to three quarters of a unit, which raises the falling threshold by 14 mV and leaves the rising threshold, bounded by the 3.0 V rail at ss_cold, where it was. The attempts are in ``runs/attempts/vfall_mismatch.txt``.
+
 Runt release after a short request
    A request shorter than the release path's reset could let ``rst_n`` rise again for a moment before C_T was emptied. The latched discharge now gates the output stage as well as the request.
 
@@ -67,7 +73,7 @@ Simulation
 ----------
 
 Timestep too small at the timer's logic
-   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which only names the device with the largest truncation error. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so every logic node now carries an estimated 20 fF and the triggers' inner nodes 50 fF. The remaining stops came from nodes that carry almost no current near 0 V, and the sign-off options were set to ``method=gear reltol=1e-4 abstol=1e-10 vntol=1e-4 trtol=1``.
+   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which only names the device with the largest truncation error. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so every logic node now carries an estimated 20 fF and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
 
 Loop operating point at zero current
    The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench now takes its operating point from a 400 us transient from 0 V (ngspice's ``optran``). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.

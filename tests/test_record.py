@@ -8,6 +8,11 @@ def test_parse_a_result_line():
     assert record.parse("dwell", "tt", output) == {"rst_max_2v0": 0.01, "rst_max_2v2": 0.02, "rst_max_2v4": 0.5}
 
 
+def test_parse_a_line_with_parameters():
+    output = "late_fall tt fall_start=1.8e-04: released_before=0, rst_max_frac=0.0012\n"
+    assert record.parse("late_fall", "tt", output) == {"released_before": 0.0, "rst_max_frac": 0.0012}
+
+
 @pytest.mark.parametrize("output", ["dwell tt: ngspice: Error: timestep too small\n", "dwell ss_cold: a=1\n", ""])
 def test_parse_fails_without_figures(output):
     with pytest.raises(record.RecordError):
