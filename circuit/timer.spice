@@ -1,123 +1,123 @@
 .subckt timer vdd vss ib iref irdy vref ok rst_n hys
 
 * bias diode, 40 nA
-xdiode ib ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdiode ib ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 nA diode, short for a fast start
 
 * nmos bias, 5 nA
-xnbiasp nbias ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnbiasn nbias nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbiasp nbias ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of the diode, 5 nA
+xnbiasn nbias nbias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 5 nA nmos bias diode
 
 * Rail qualifier. The pmos diode and the sensing nmos both run in strong inversion, where
 * the threshold shift over process is partly offset by the overdrive. This keeps the
 * release level between 2.1 and 2.7 V. Each is one 800 um device, because the inner nodes
 * of a series stack of off devices float in the simulator and stopped it.
-xqualp qualify qualify vdd vdd sg13_hv_pmos w=0.3u l=800u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xqualsink qualify nbias vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqualn qualsense qualify vss vss sg13_hv_nmos w=0.3u l=800u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xquall qualsense ib vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqualp qualify qualify vdd vdd sg13_hv_pmos w=0.3u l=800u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ strong inversion, sets the level with xqualn
+xqualsink qualify nbias vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 nA, half the bias diode
+xqualn qualsense qualify vss vss sg13_hv_nmos w=0.3u l=800u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ senses the diode, same size as xqualp
+xquall qualsense ib vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 2.5 nA pull-up against xqualn
 
 * Qualifier Schmitt trigger, starved to 40 nA at the top only. Its pull-down does not wait
 * for the nmos bias, which is still settling when the rail passes 1.2 V.
-xqualst qualtop ib vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqualsp1 qualpu qualsense qualtop vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqualsp2 qual qualsense qualpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqualsn2 qual qualsense qualpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqualsn1 qualpd qualsense vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqualfp vss qual qualpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xqualfn vdd qual qualpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqualst qualtop ib vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starves the trigger to 40 nA
+xqualsp1 qualpu qualsense qualtop vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xqualsp2 qual qualsense qualpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xqualsn2 qual qualsense qualpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xqualsn1 qualpd qualsense vss vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xqualfp vss qual qualpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, sets the hysteresis
+xqualfn vdd qual qualpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, sets the hysteresis
 
 * ready flag, irdy against 5 nA
-xreadysink irdy nbias vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreadysink irdy nbias vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 4 nA at high drain voltage, half of irdy
 
 * ready Schmitt trigger, starved to 40 nA
-xreadyst readytop ib vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreadysp1 readypu irdy readytop vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadysp2 notready irdy readypu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadysn2 notready irdy readypd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadysn1 readypd irdy readybot vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadysb readybot nbias vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreadyfp vss notready readypu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadyfn vdd notready readypd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadyip ready notready vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreadyin ready notready vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreadyst readytop ib vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starves the trigger to 40 nA
+xreadysp1 readypu irdy readytop vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xreadysp2 notready irdy readypu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xreadysn2 notready irdy readypd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xreadysn1 readypd irdy readybot vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xreadysb readybot nbias vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ starves the pull-down from nbias
+xreadyfp vss notready readypu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, sets the hysteresis
+xreadyfn vdd notready readypd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, sets the hysteresis
+xreadyip ready notready vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow inverter, no crowbar to speak of
+xreadyin ready notready vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow inverter, no crowbar to speak of
 
 * discharge request, NAND of ok, qual and ready
-xreqp1 request ok vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreqp2 request qual vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreqp3 request ready vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreqn1 request ok reqn1 vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreqn2 reqn1 qual reqn2 vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreqn3 reqn2 ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreqp1 request ok vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
+xreqp2 request qual vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
+xreqp3 request ready vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
+xreqn1 request ok reqn1 vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice as wide for the three-high stack
+xreqn2 reqn1 qual reqn2 vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice as wide for the three-high stack
+xreqn3 reqn2 ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice as wide for the three-high stack
 
 * The request is latched until C_T is sensed empty, so a short dip still empties C_T
 * and the next release takes the full delay.
-xlatchp1 latchp request vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchp2 notdischarge discharge latchp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchp3 notdischarge notempty latchp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchn1 notdischarge request vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatchn2 notdischarge discharge latchn vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlatchn3 latchn notempty vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdisp discharge notdischarge vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdisn discharge notdischarge vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatchp1 latchp request vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
+xlatchp2 notdischarge discharge latchp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
+xlatchp3 notdischarge notempty latchp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
+xlatchn1 notdischarge request vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ request sets the latch, wider to win
+xlatchn2 notdischarge discharge latchn vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding path, weak
+xlatchn3 latchn notempty vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding path, weak
+xdisp discharge notdischarge vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
+xdisn discharge notdischarge vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
 
 * C_T, charged by iref
 * 2.0 pF rather than 3 pF, because the reference and the qualifier take about 80 us to start
 * at ss_cold, and the whole delay after a 10 us power-up must stay under 320 us.
 xtiming iref vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
-xempty iref discharge vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xempty iref discharge vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ empties 2 pF in well under 1 us
 
 * Empty sense. The C_T side of the pair is eight times wider, which offsets the pair by
 * about 70 mV, so C_T is sensed empty far below vref.
-xemptyt emptytail ib vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xemptyc emptysense iref emptytail vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xemptyr emptymirror vss emptytail vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xemptyd emptymirror emptymirror vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xemptyo emptysense emptymirror vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xemptyg notempty emptysense vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xemptyl notempty ib vdd vdd sg13_hv_pmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xemptyt emptytail ib vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 nA tail
+xemptyc emptysense iref emptytail vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ eight times xemptyr for a 70 mV offset
+xemptyr emptymirror vss emptytail vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reference side on vss
+xemptyd emptymirror emptymirror vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror load
+xemptyo emptysense emptymirror vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror load
+xemptyg notempty emptysense vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, sinks notempty fast
+xemptyl notempty ib vdd vdd sg13_hv_pmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up from the bias, about 1 nA
 
 * C_T against vref, 5 nA tail
-xcmpt cmptail ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcmpc cmpmirror iref cmptail vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcmpr cmpout vref cmptail vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcmpd cmpmirror cmpmirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcmpo cmpout cmpmirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcmpg cmpgain cmpout vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcmpl cmpgain ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcmpt cmptail ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 nA tail, starved
+xcmpc cmpmirror iref cmptail vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 um2 pair for offset well under C_T swing
+xcmpr cmpout vref cmptail vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 um2 pair for offset well under C_T swing
+xcmpd cmpmirror cmpmirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
+xcmpo cmpout cmpmirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
+xcmpg cmpgain cmpout vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gain stage
+xcmpl cmpgain ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 nA load of the gain stage
 
 * While discharging, the release path is held in its reset state, so no stale decision
 * can release reset once the latch opens.
-xholdc cmpout discharge vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xholdg cmpgain notdischarge vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xholdr release discharge vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdc cmpout discharge vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ resets the comparator while discharging
+xholdg cmpgain notdischarge vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ resets the gain stage while discharging
+xholdr release discharge vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ resets the release node while discharging
 
 * release Schmitt trigger, starved to 40 nA
-xrelst reltop ib vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrelsp1 relpu cmpgain reltop vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelsp2 release cmpgain relpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelsn2 release cmpgain relpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelsn1 relpd cmpgain relbot vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelsb relbot nbias vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrelfp vss release relpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrelfn vdd release relpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrelst reltop ib vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starves the trigger to 40 nA
+xrelsp1 relpu cmpgain reltop vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xrelsp2 release cmpgain relpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xrelsn2 release cmpgain relpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xrelsn1 relpd cmpgain relbot vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum rated size, logic
+xrelsb relbot nbias vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ starves the pull-down from nbias
+xrelfp vss release relpu vdd sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, sets the hysteresis
+xrelfn vdd release relpd vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feedback, sets the hysteresis
 
 * buffer, long to limit crowbar on the starved edge
-xbufp notrelease release vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbufn notrelease release vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbufp notrelease release vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, little crowbar on a slow edge
+xbufn notrelease release vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, little crowbar on a slow edge
 
 * The request and the latched discharge both gate the output directly, so a low ok, qual or
 * ready forces rst_n low whatever the C_T comparator says, and a request shorter than the
 * release path's reset cannot let rst_n rise again before C_T has been emptied.
-xoutp1 outp request vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xoutp3 outq discharge outp vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xoutp2 rst_n notrelease outq vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xoutn1 rst_n request vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoutn3 rst_n discharge vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xoutn2 rst_n notrelease vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xoutp1 outp request vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for 1 pF in under 100 ns
+xoutp3 outq discharge outp vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for 1 pF in under 100 ns
+xoutp2 rst_n notrelease outq vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for 1 pF in under 100 ns
+xoutn1 rst_n request vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls rst_n down in tens of ns
+xoutn3 rst_n discharge vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls rst_n down in tens of ns
+xoutn2 rst_n notrelease vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls rst_n down in tens of ns
 
 * divider hysteresis, high in reset
-xhysp hys rst_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhysn hys rst_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhysp hys rst_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
+xhysn hys rst_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
 
 * estimated wire loads
 * Every logic node carries at least 20 fF and the Schmitt triggers' inner nodes 50 fF. With only

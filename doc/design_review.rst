@@ -34,7 +34,7 @@ First review
      - A CMOS Schmitt trigger on C_T trips at a level that falls with the rail, so a fall late in the release delay released ``rst_n`` on the way down.
      - serious
      - C_T is compared with ``vref`` in a current-starved comparator, and the Schmitt trigger squares its decision.
-     - The recorded late fall at every corner (``make late_fall``).
+     - The recorded late fall at every corner (``make late_fall``, ``runs/late_fall.txt``). It holds at tt and ss_cold and fails at ff_hot, where ``vref`` dips with the falling rail, and the miss is listed in ``signoff/pending``.
    * - 5
      - The refamp offset budget of 0.5 mV needed more area than planned. The kit's matching gave 1.26 mV at the input, 40 mV at the rail, and low-overdrive mirrors added up to 26 mV.
      - serious

@@ -69,6 +69,9 @@ Falling threshold low under mismatch
 Runt release after a short request
    A request shorter than the release path's reset could let ``rst_n`` rise again for a moment before C_T was emptied. The latched discharge now gates the output stage as well as the request.
 
+Release during a fall late in the delay (open)
+   The recorded late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and ``rst_n`` still rises 3 us into the fall, 4 us before the comparator drops ``ok``. ``vref`` is coupled to the rail by the gate capacitance of the comparator's input pair to its tail node, which follows vdd, so it dips by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passes it. The same coupling moves ``vref`` by 40 mV on the 200 mV step, where the tap moves alike and no reset follows. A fix needs less coupling from the rail into ``vref`` or a C_T comparator that sees the same coupling on both inputs, and is not built yet.
+
 Simulation
 ----------
 

@@ -32,9 +32,38 @@ Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads) at the typical corner (tt, 3.3 V, 27 C), from `signoff sim signoff/chrono_warden.toml BENCH --corner tt`. The other corners and the mismatch runs are in `signoff run`, whose table is written to `build/signoff/chrono_warden/spec/table.md`, and the rows that are not met yet are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from the `signoff run signoff/chrono_warden.toml` of `.ci/run` on a clean clone. The tt column is the typical corner (3.3 V, 27 C), and the corner column spans tt, ss_cold (ss, 3.0 V, 0 C, worst-case passives and bipolars) and ff_hot (ff, 3.6 V, 70 C, best-case passives and bipolars). Rows marked "no row" are printed by a bench and bound by no limit. The layout has not been drawn, so no figure comes from an extracted netlist, and the Verilog-A model has not been built.
 
-RESULTS_TABLE
+| Figure | Limit | tt | Corners (tt, ss_cold, ff_hot) | Status |
+|---|---|---|---|---|
+| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.899 V | 2.894 to 2.909 V | met |
+| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V |  | 2.804 to 2.968 V | met |
+| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V |  | 2.804 to 2.968 V | missed, stretch |
+| Rising threshold, 1 ms ramp (`trip.vrise`) |  | 2.970 V |  | no row |
+| Hysteresis at the rail (`hysteresis`) | 50 to 110 mV | 71 mV | 60 to 78 mV | met |
+| Release delay after the rising crossing (`release`) | 80 to 320 us | 142 us | 117 to 169 us | met |
+| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 219 us | 173 to 305 us | met |
+| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 146 us | 119 to 182 us | met |
+| Reference loop phase margin (`phase_margin`) | at least 55 deg | 79.3 deg | 77.7 to 82.1 deg | met |
+| Loop unity-gain frequency and gain margin (`loop`) |  | 8.6 kHz, 22.4 dB |  | no row |
+| Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −53 dB |  | no row |
+| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 | 0.972 to 0.976 | met |
+| vref excursion through the step (`step.vref_dev_mv`) |  | 41 mV |  | no row |
+| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 8.1 us | 6.4 to 8.9 us | met |
+| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | 3.4e-6 | up to 4.0e-6 | met |
+| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | 3.4e-9 | up to 1.3e-6 | met |
+| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | 5.2e-6 | up to 5.4e-6 | met |
+| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 126 us | 126 to 148 us | met |
+| Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
+| Bandgap branch current after 10 us and 10 ms power-up (`ref_start_*`) | at least 10 nA | 131 nA | 120 to 143 nA | met |
+| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.03 uA |  | met |
+| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA |  | 1.26 uA | met, stretch |
+| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 0.8 deg (78.5 against 79.3) |  | met |
+| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 17.7 % (10.2 against 8.6 kHz) |  | met |
+| Hand-predicted p1, p2 and zero (`handcalc`) |  | 0.0018 Hz, 100 kHz, 115 kHz (left half-plane) |  | no row |
+| Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
+
+The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. A 1 V/us fall that starts 8 % of the delay before the release holds `rst_n` low at tt and ss_cold, but at ff_hot `rst_n` rises for 4 us during the fall, because `vref` dips with the rail. This is described in `doc/failures.rst` and listed in `signoff/pending`. The datasheet curves of the typical corner are in `doc/figures/`.
 
 ## Sign-off
 
