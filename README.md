@@ -63,7 +63,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Hand-predicted p1, p2 and zero (`handcalc`) |  | 0.0018 Hz, 100 kHz, 115 kHz (left half-plane) |  | no row |
 | Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
 
-The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. A 1 V/us fall that starts 8 % of the delay before the release holds `rst_n` low at tt and ss_cold, but at ff_hot `rst_n` rises for 4 us during the fall, because `vref` dips with the rail. This is described in `doc/failures.rst` and listed in `signoff/pending`. The datasheet curves of the typical corner are in `doc/figures/`.
+The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. A 1 V/us fall that starts 8 % of the delay before the release holds `rst_n` low at tt and ss_cold, but at ff_hot `rst_n` rises for 4 us during the fall, because `vref` dips with the rail. This is described in `doc/failures.rst` and listed in `signoff/pending`. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the same sign-off run.
 
 ## Sign-off
 
