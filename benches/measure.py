@@ -170,22 +170,27 @@ def fall(table, start, threshold=2.90):
     return {"t_assert_us": 1e6 * (asserted - crossed)}
 
 
-def powerup(table, low=1.2, high=2.80):
-    """Highest reset while the rail climbs from `low` to `high`, start-up currents at the end, release delay."""
+def powerup(table, low=1.2):
+    """Highest reset from the rail passing `low` up to the rising threshold, start-up currents at the end, release delay.
+
+    Without a release the hold is watched to the end of the run, and a release that comes before
+    the rail has crossed the threshold ends the watch just before it and gives no delay.
+    """
     time, rail = column(table, "time"), column(table, "v(vdd)")
     reset = fraction(rail, column(table, "v(rst_n)"))
     figures = {}
+    released = first_crossing(time, reset, HALF, "rise")
+    crossed = rising_crossing(table, released) if released is not None else None
+    if crossed is not None:
+        figures["release_us"] = 1e6 * (released - crossed)
+        stop = crossed
+    else:
+        stop = time[-1] if released is None else released - 1e-6
     start = first_crossing(time, rail, low, "rise")
-    stop = first_crossing(time, rail, high, "rise")
-    if start is not None and stop is not None:
+    if start is not None and stop > start:
         figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, stop)[1]))
     figures["ibias_na"] = 1e9 * abs(float(column(table, "ibias")[-1]))
     figures["ibg_na"] = 1e9 * abs(float(column(table, "ibg")[-1]))
-    released = first_crossing(time, reset, HALF, "rise")
-    if released is not None:
-        crossed = rising_crossing(table, released)
-        if crossed is not None:
-            figures["release_us"] = 1e6 * (released - crossed)
     return figures
 
 

@@ -129,6 +129,22 @@ def test_fall_needs_a_release_first(tmp_path):
 
 # Power-up
 
+def test_powerup_watches_up_to_the_rising_threshold(tmp_path):
+    table = powerup_table(tmp_path, [(9.5e-6, 0.3)])
+    # the bump at 9.5 us comes after the rail passed 2.97 V at 9 us
+    assert measure.powerup(table)["rst_max_frac"] == pytest.approx(0.0, abs=1e-9)
+    table = powerup_table(tmp_path, [(8.5e-6, 0.3)])
+    assert measure.powerup(table)["rst_max_frac"] == pytest.approx(0.3)
+
+
+def test_powerup_without_release_watches_to_the_end(tmp_path):
+    table = powerup_table(tmp_path, [(400e-6, 0.2)])
+    table["v(rst_n)"] = table["v(vdd)"] * 0.2 * pulse(table["time"], 400e-6, 400.2e-6)
+    figures = measure.powerup(table)
+    assert figures["rst_max_frac"] == pytest.approx(0.2)
+    assert "release_us" not in figures
+
+
 def powerup_table(tmp_path, bumps):
     time = numpy.linspace(0, 500e-6, 50001)
     rail = numpy.interp(time, [0, 10e-6, 500e-6], [0, 3.3, 3.3])
