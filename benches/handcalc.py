@@ -29,7 +29,7 @@ DEVICES = {
     "copy_ready": f"n.{BANDGAP}.xmirdy.{PMOS}",
 }
 MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd")
-UNITS = {"q1": (f"q.{BANDGAP}.xq.xq1_001.qnpn13g2", 16), "q2": (f"q.{BANDGAP}.xq.xq2_001.qnpn13g2", 128)}
+UNITS = {"q1": f"q.{BANDGAP}.xq.xq1_001.qnpn13g2", "q2": f"q.{BANDGAP}.xq.xq2_001.qnpn13g2"}
 NPN_VALUES = ("gm", "cbe", "cbep")
 RESISTORS = {"rz": f"n.{AMPLIFIER}.xzero.nr1", "r_one": f"n.{BANDGAP}.xr1.nr1", "r_two": f"n.{BANDGAP}.xr2a.nr1"}
 RESISTOR_VALUES = ("r_dc", "a1", "p1")
@@ -120,7 +120,7 @@ def read_point(log):
 def probes():
     """(name, ngspice expression) for every value the prediction reads."""
     items = [(f"{role}_{value}", f"@{path}[{value}]") for role, path in DEVICES.items() for value in MOS_VALUES]
-    items += [(f"{unit}_{value}", f"@{path}[{value}]") for unit, (path, _) in UNITS.items() for value in NPN_VALUES]
+    items += [(f"{unit}_{value}", f"@{path}[{value}]") for unit, path in UNITS.items() for value in NPN_VALUES]
     items += [(f"{name}_{value}", f"@{path}[{value}]") for name, path in RESISTORS.items() for value in RESISTOR_VALUES]
     items.append(("cc", f"@{CAPACITOR}[capacitance]"))
     return items
@@ -131,14 +131,22 @@ def resistor_end(point, name):
     return RPPD_AREA * point[f"{name}_a1"] + RPPD_PERIMETER * point[f"{name}_p1"]
 
 
-def small_signal(point):
+def unit_counts(netlist):
+    """How many npn units each diode of the core has, counted in the netlist that was simulated."""
+    counts = {unit: len(re.findall(rf"^x{unit}_\d+ ", netlist, re.MULTILINE)) for unit in UNITS}
+    if not all(counts.values()):
+        raise measure.MeasureError("the netlist has no npn units for " + ", ".join(unit for unit, count in counts.items() if not count))
+    return counts
+
+
+def small_signal(point, counts):
     """The two-node and feedback network values from the operating point."""
     value = point.get
     fold = value("sink_gds") + value("pair_plus_gds")
     cascode = value("cascode_gm") + value("cascode_gmb") + value("cascode_gds")
     stage_one = value("load_gds") + value("cascode_gds") * fold / (cascode + fold)
     gates = ("mirror_a", "mirror_b", "mirror_c", "copy_ref", "copy_ready")
-    q1_count, q2_count = UNITS["q1"][1], UNITS["q2"][1]
+    q1_count, q2_count = counts["q1"], counts["q2"]
     unit = {name: value(f"{name}_cbe") + value(f"{name}_cbep") + NPN_SUBSTRATE for name in UNITS}
     return {
         "gm1": 0.5 * (value("pair_plus_gm") + value("pair_minus_gm")),
@@ -197,7 +205,9 @@ def main():
         frequency = numpy.real(voltage["frequency"])
         names = ("i(vprobe)", "v(ampout)")
         simulated = measure.margins(frequency, measure.tian([voltage[n] for n in names], [current[n] for n in names]))
-        hand = predict(small_signal(point), frequency)
+        with open(netlist) as handle:
+            counts = unit_counts(handle.read())
+        hand = predict(small_signal(point, counts), frequency)
         figures = compare(hand, simulated)
     except measure.MeasureError as error:
         print(f"handcalc: {error}", file=sys.stderr)

@@ -236,7 +236,7 @@ def dwell(table, levels, start, length):
 def late(table, start=None):
     """Reset through a fall that begins at `start`, before the release: the highest reset after it.
 
-    Without `start`, the deck's own fall_start column gives it.
+    Without `start`, the deck's own fall_begin column gives it.
     """
     time, rail = column(table, "time"), column(table, "v(vdd)")
     if start is None:

@@ -86,3 +86,10 @@ def test_read_point():
     assert handcalc.read_point("x\nhand_gm1 = 5.0E-07\nother = 1\n") == {"gm1": 5e-7}
     with pytest.raises(measure.MeasureError):
         handcalc.read_point("hand_gm1 = 5.0E-07x\n")
+
+
+def test_unit_counts_follow_the_netlist():
+    netlist = ".subckt npn_array q1 q2 vss\n" + "xq1_001 q1 q1 vss vss npn13G2\n" * 3 + "xq2_001 q2 q2 vss vss npn13G2\n" * 5
+    assert handcalc.unit_counts(netlist) == {"q1": 3, "q2": 5}
+    with pytest.raises(measure.MeasureError):
+        handcalc.unit_counts(netlist.replace("xq2_", "xq3_"))

@@ -31,3 +31,7 @@ def test_late_fall_needs_the_fall_before_the_release():
     assert not record.verdict("late_fall", {"released_before": 0.0, "rst_max_frac": 0.95})
     with pytest.raises(KeyError):
         record.verdict("late_fall", {"rst_max_frac": 0.02})
+
+
+def test_main_needs_a_corner(capsys):
+    assert record.main(["dwell"]) == 2

@@ -64,7 +64,11 @@ def record(case, corner):
 
 
 def main(arguments):
+    if len(arguments) < 2:
+        print("usage: record.py CASE CORNER [CORNER ...]", file=sys.stderr)
+        return 2
     case, corners = arguments[0], arguments[1:]
+
     def row(corner):
         try:
             figures = record(case, corner)
