@@ -120,8 +120,9 @@ xhysp hys rst_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 xhysn hys rst_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
 
 * estimated wire loads
-* Every logic node carries at least 20 fF and the Schmitt triggers' inner nodes 50 fF. With only
-* their junctions there, a slow regenerative flip stopped the simulator on a timestep too small.
+* The logic nodes carry 20 fF, the NAND stack's inner nodes 5 fF and the Schmitt triggers' inner
+* nodes 50 fF. With only their junctions there, a slow regenerative flip stopped the simulator on
+* a timestep too small.
 cwire_qualsense qualsense vss 20f
 cwire_qualtop qualtop vss 20f
 cwire_qualpu qualpu vss 50f

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first circuits were built is kept here with its cause and its fix. Figures are from schematic simulations of the block or of the whole macro at the corner named.
+Each failure met while the first circuits were built is kept here with its cause and its fix. Every figure is from a schematic simulation. Figures of a single block come from the block benches used while it was designed, which are not kept in the project. Figures of the whole macro come from ``signoff sim`` or ``signoff run`` of ``signoff/chrono_warden.toml`` at the corner named, and from ``make late_fall`` for the late fall.
 
 Bias
 ----
@@ -76,7 +76,7 @@ Simulation
 ----------
 
 Timestep too small at the timer's logic
-   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which only names the device with the largest truncation error. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so every logic node now carries an estimated 20 fF and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
+   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which only names the device with the largest truncation error. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so the logic nodes now carry an estimated 20 fF (5 fF inside the NAND stack) and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
 
 Loop operating point at zero current
    The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench now takes its operating point from a 400 us transient from 0 V (ngspice's ``optran``). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.
