@@ -236,14 +236,17 @@ def dwell(table, levels, start, length):
 def late(table, start=None):
     """Reset through a fall that begins at `start`, before the release: the highest reset after it.
 
-    Without `start`, the deck's own fall_begin column gives it.
+    Without `start`, the deck's own fall_begin column gives it. A run that released before the fall
+    did not see its case, so it gives no highest reset.
     """
     time, rail = column(table, "time"), column(table, "v(vdd)")
     if start is None:
         start = float(column(table, "fall_begin")[0])
     reset = fraction(rail, column(table, "v(rst_n)"))
-    figures = {"released_before": float(numpy.max(window(time, reset, time[0] + 1e-6, start)[1]) > HALF)}
-    figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, time[-1])[1]))
+    released = bool(numpy.max(window(time, reset, time[0] + 1e-6, start)[1]) > HALF)
+    figures = {"released_before": float(released)}
+    if not released:
+        figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, time[-1])[1]))
     return figures
 
 

@@ -237,12 +237,22 @@ def test_late_fall_sees_a_release_while_low(tmp_path):
     figures = measure.late(table, 180e-6)
     assert figures == {"released_before": 0.0, "rst_max_frac": pytest.approx(1.0)}
     table["v(rst_n)"] = rail * pulse(time, 170e-6, 182e-6)
-    assert measure.late(table, 180e-6)["released_before"] == 1.0
+    assert measure.late(table, 180e-6) == {"released_before": 1.0}
     table["fall_begin"] = numpy.full_like(time, 180e-6)
     assert measure.late(table)["released_before"] == 1.0
     del table["fall_begin"]
     with pytest.raises(measure.MeasureError):
         measure.late(table)
+
+
+def test_late_fall_holds_a_low_reset(tmp_path):
+    time = numpy.linspace(0, 400e-6, 40001)
+    rail = numpy.interp(time, [0, 10e-6, 180e-6, 180.6e-6, 400e-6], [0, 3.3, 3.3, 2.7, 2.7])
+    reset = 0.02 * pulse(time, 181e-6, 185e-6) + pulse(time, 390e-6, 1.0) * 0.05
+    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset})
+    figures = measure.late(table, 180e-6)
+    assert figures["released_before"] == 0.0
+    assert figures["rst_max_frac"] == pytest.approx(0.05, abs=1e-3)
 
 
 # Step
