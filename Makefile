@@ -1,9 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
-CORNERS := tt ss_cold ff_hot
 
-.PHONY: test check signoff characterise npn divider recorded dwell late_fall clean
+.PHONY: test check signoff characterise npn divider recorded dwell crossings mismatch_budget clean
 
 test: check signoff
 
@@ -26,10 +25,14 @@ divider:
 	$(PYTHON) circuit/divider.py
 
 # Longer cases, outside CI; their tables are committed, failures too
-recorded: dwell late_fall
+recorded: dwell crossings
 
-dwell late_fall:
-	$(PYTHON) tools/record.py $@ $(CORNERS)
+dwell crossings:
+	$(PYTHON) tools/record.py $@
+
+# Sigma of the falling threshold on 50 seeds at tt, for the whole and for each group of devices
+mismatch_budget:
+	$(PYTHON) tools/budget.py --samples 50 --jobs 4 --table runs/mismatch_budget.txt
 
 clean:
 	rm -rf build

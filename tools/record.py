@@ -1,4 +1,4 @@
-"""Runs a recorded case at each corner and writes its table, failures too, to runs/CASE.txt."""
+"""Runs a recorded case and writes its table, failures too, to runs/CASE.txt."""
 
 import os
 import re
@@ -6,9 +6,14 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-CONFIGURATION = "runs/recorded.toml"
 HOLD = 0.1
-DELAY_SHARE = 0.92
+
+# Each case: its configuration, its benches, and the corners it runs at
+CASES = {
+    "dwell": ("runs/recorded.toml", ["dwell"], ["tt", "ss_cold", "ff_hot"]),
+    "crossings": ("runs/crossings.toml", ["trip", "fall", "pwrup_fast", "step", "loop", "op"],
+                  ["ss_cold_high", "ff_hot_low", "ss_bcs", "ff_wcs"]),
+}
 
 
 class RecordError(Exception):
@@ -33,58 +38,66 @@ def parse(bench, corner, output):
     return figures
 
 
-def verdict(case, figures):
-    """Whether a recorded case held: reset below a tenth of the rail wherever the case watches it."""
-    if case == "dwell":
-        held = [figures[name] for name in ("rst_max_2v0", "rst_max_2v2", "rst_max_2v4")]
-        return all(value <= HOLD for value in held)
-    if case == "late_fall":
-        return figures["released_before"] == 0.0 and figures["rst_max_frac"] <= HOLD
-    raise RecordError(f"no verdict for {case}")
+def rows(output):
+    """The row lines that `signoff sim` prints, each with its verdict, in the order printed."""
+    return [line.strip() for line in output.splitlines() if line.startswith("row ")]
 
 
-def simulate(bench, corner, at=None):
-    command = ["signoff", "sim", CONFIGURATION, bench, "--corner", corner, "--out", f"build/recorded/{bench}_{corner}"]
-    if at:
-        command += ["--at", at]
+def dwell_held(figures):
+    """Whether reset stayed below a tenth of the rail through each dwell."""
+    return all(figures[name] <= HOLD for name in ("rst_max_2v0", "rst_max_2v2", "rst_max_2v4"))
+
+
+def simulate(configuration, bench, corner):
+    command = ["signoff", "sim", configuration, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", f"build/recorded/{bench}_{corner}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    return parse(bench, corner, result.stdout + result.stderr)
+    return result.stdout + result.stderr
 
 
-def record(case, corner):
-    if case == "late_fall":
-        delay = simulate("pwrup_fast", corner).get("release_us")
-        if delay is None:
-            raise RecordError("pwrup_fast gave no release delay to place the fall in")
-        start = 10e-6 + DELAY_SHARE * delay * 1e-6
-        figures = simulate(case, corner, at=f"fall_start={start:.4g}")
-        figures["fall_start_us"] = start * 1e6
-        return figures
-    return simulate(case, corner)
+def dwell(configuration, corner):
+    try:
+        figures = parse("dwell", corner, simulate(configuration, "dwell", corner))
+        held = dwell_held(figures)
+        shown = "  ".join(f"{name}={value:.4g}" for name, value in figures.items())
+    except (RecordError, KeyError) as error:
+        held, shown = False, f"no figures ({error})"
+    return held, f"{corner:8s} {'held' if held else 'FAILED':7s} {shown}"
+
+
+def crossing(configuration, bench, corner):
+    """One bench at one corner: its figures, then signoff's verdict on each row it bears on."""
+    output = simulate(configuration, bench, corner)
+    try:
+        figures = parse(bench, corner, output)
+        shown = "  ".join(f"{name}={value:.4g}" for name, value in figures.items())
+        worked = True
+    except RecordError as error:
+        shown, worked = f"no figures ({error})", False
+    verdicts = rows(output)
+    worked = worked and not any(" missed " in line or "not measured" in line for line in verdicts)
+    lines = [f"{bench:10s} {corner:12s} {'met' if worked else 'FAILED':7s} {shown}"]
+    lines += [f"    {line}" for line in verdicts]
+    return worked, "\n".join(lines)
 
 
 def main(arguments):
-    if len(arguments) < 2:
-        print("usage: record.py CASE CORNER [CORNER ...]", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in CASES:
+        print(f"usage: record.py {'|'.join(CASES)}", file=sys.stderr)
         return 2
-    case, corners = arguments[0], arguments[1:]
-
-    def row(corner):
-        try:
-            figures = record(case, corner)
-            held = verdict(case, figures)
-            shown = "  ".join(f"{name}={value:.4g}" for name, value in figures.items())
-        except (RecordError, KeyError) as error:
-            held, shown = False, f"no figures ({error})"
-        return held, f"{corner:8s} {'held' if held else 'FAILED':7s} {shown}"
-
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        results, rows = zip(*pool.map(row, corners))
+    case = arguments[0]
+    configuration, benches, corners = CASES[case]
+    if case == "dwell":
+        jobs = [(dwell, (configuration, corner)) for corner in corners]
+    else:
+        jobs = [(crossing, (configuration, bench, corner)) for bench in benches for corner in corners]
+    with ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
+        results, lines = zip(*pool.map(lambda job: job[0](*job[1]), jobs))
     os.makedirs("runs", exist_ok=True)
     with open(f"runs/{case}.txt", "w") as handle:
-        handle.write(f"# {case} at each corner, schematic; generated by tools/record.py from {CONFIGURATION}\n")
-        handle.write("\n".join(rows) + "\n")
-    print("\n".join(rows))
+        handle.write(f"# {case}, schematic; generated by tools/record.py from {configuration}\n")
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0 if all(results) else 1
 
 
