@@ -155,3 +155,93 @@ The changed plan (Architecture, Changes to the plan) was reviewed against the sp
      - minor
      - The model is not built yet. Its hysteresis state belongs in the timer.
      - ``model_agreement``, not built yet.
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every row at the three corners on the schematic. It was then read as a netlist and run further, with the landed benches, more nodes saved, the fixed-seed mismatch run with one group of devices at a time, slower ramps and cases outside the benches. Each case below was shown by such a run, and the plan's second revision (Architecture, Second revision) answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The falling threshold's sigma was 45 to 50 mV at the rail with the ten seeds at each corner, against a budget of 26 mV, and the rising threshold reached 3.047 V on some seeds. Such a part never releases on a 3.0 V rail.
+     - serious
+     - A larger npn array, a wider and longer amplifier load and sinks, larger bandgap mirrors, and the thresholds centred last.
+     - ``vfall_mismatch`` and ``vrise_mismatch`` at every corner. The 50-seed budget (``make mismatch_budget``) before and after, in ``runs/``.
+   * - 24
+     - On 10 ms ramps the hysteresis was 41 to 48 mV. Only the comparator's lag on the 1 ms ramp, about 13 mV per edge, lifted it above 50 mV there.
+     - serious
+     - Static hysteresis of about 56 mV and a faster comparator.
+     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner.
+   * - 25
+     - ``vref`` dropped 41 mV within 20 ns of the 200 mV step, and ``tap`` 73 mV where its ratio gives 41 mV, through the n-wells of the pmos input pairs on vdd. The same coupling released ``rst_n`` for 4 us during a fall late in the release delay at ff_hot.
+     - serious
+     - The comparator's pair well on its tail and a filter capacitor on ``vref``.
+     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner.
+   * - 26
+     - A DC operating point found the bias and the bandgap stopped at every corner, because both start-ups acted only on a rising rail.
+     - serious
+     - Start-ups that also act at DC and inject nothing once the loops run.
+     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner. The loop bench takes a plain operating point.
+   * - 27
+     - A 1 ms power-up stopped the simulator at ff_hot as the qualifier's output began to flip near 3.0 V, and a trip run whose step could reach 5 us stopped at every corner.
+     - serious
+     - The qualifier and the starved flips mended.
+     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner.
+   * - 28
+     - With Rz shorted the phase margin was still 72.5 to 74.5 deg, so an Rz-shorted fault failed no row.
+     - moderate
+     - The second stage keeps its balance. The loop with and without Rz is recorded at every corner, and another compensation slip is planted.
+     - The planted fault with Rz's body on vss, caught by ``vref_step``. The loop figures with and without Rz in the architecture.
+
+Fourth review
+-------------
+
+The second revision of the plan was reviewed against the specification before it was built, by working concrete cases through it with hand analysis and short runs of the first circuit. The larger npn array, the injector's leakage, the loop's stability with the larger pair, the doubled amplifier lengths, an Rs of one unit, the coupling fix and the run time held up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - Longer channels alone could not bring the amplifier to 8 mV at the rail. The kit's width sigma of 3 nm is 0.43 % of the 0.7 um load and 0.22 % of the 1.35 um sinks at any length, and one load device 0.3 % wider moved ``vref`` by 1.35 mV (6.5 mV at the rail).
+     - serious
+     - The load and the sinks are widened, with their lengths scaled to keep the overdrive, and the width term is counted in the budget.
+     - The refamp groups of ``make mismatch_budget``, ``vfall_mismatch``.
+   * - 30
+     - The bandgap mirrors were missing from the budget. One mirror device 0.3 % wider moved ``vref`` by 2.7 mV (13 mV at the rail), and their threshold, width and current-factor terms add to about 10 mV at the rail.
+     - serious
+     - Larger and wider mirrors at the same overdrive, with the loop and the power-up slew of ``pgate`` checked again.
+     - The bandgap mirrors group of ``make mismatch_budget``, ``vfall_mismatch``, ``phase_margin`` and ``release_fast``.
+   * - 31
+     - Centred on tt, the thresholds leave no margin. The corners move the midpoint by +14 and -11 mV, so with 3.5 mV of lag per edge and 20 mV of sigma the worst falling threshold at ff_hot is 2.7995 V and the worst rising one at ss_cold 2.9995 V.
+     - serious
+     - Aim at 16 mV of sigma on 50 seeds and centre on the mean of the corner midpoints.
+     - ``vfall_mismatch`` and ``vrise_mismatch`` at every corner, ``make mismatch_budget``.
+   * - 32
+     - The larger array lowers the core current from 119.9 to 118.1 nA at ss_cold, which drops ``vref`` by 9 mV (44 mV at the rail), and it steepens Vbe by 0.06 mV/K.
+     - moderate
+     - R1, R2 and R3 are retuned for level and a flat temperature coefficient before the divider is centred.
+     - ``vfall`` at every corner.
+   * - 33
+     - A bias start-up pull-up of a few nanoamperes cannot be built. A 0.3/800 um pmos with its gate on vss carries 30 to 42 nA, and a 2/8 um sense device sinks only about 2 nA, so the start-up node would never fall.
+     - moderate
+     - A pull-up of about 40 nA, and a sense device of twice the loop device.
+     - ``bias_start_dc`` at every corner, ``supply_current`` at tt.
+   * - 34
+     - With the C_T comparator's well on its tail, emptying C_T drops the tail about 0.6 V, and the ``vref``-side device pulls ``vref`` down 7 to 12 mV just as ``hys`` lowers the tap, so ``ok`` can come back high for a few us on a slow fall.
+     - minor
+     - That well stays on vdd. Its 18 fF moves ``vref`` by about 12 mV on the fall at ff_hot, well inside the 48 mV that C_T is below ``vref`` at 8 % of the delay.
+     - ``late_fall_hold`` at every corner, and ``trip_slow``.
