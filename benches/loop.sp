@@ -3,8 +3,8 @@ xbias vdd 0 ib_ref ib_cmp ib_tmr bias
 xreference vdd 0 ib_ref ampout pgate vref iref irdy refcore
 xdivider vdd 0 hys tap divider
 xcomparator vdd 0 ib_cmp tap vref ok okb comparator
-* The timer is left out: it stops the transient that sets the operating point. Its load on
-* vref, the C_T comparator's input device, is copied, and its inputs are the released state.
+* The timer's latches give the DC solve more than one answer, so the timer is left out. Its load
+* on vref, the C_T comparator's input device, is copied, and its inputs are the released state.
 xtimer_input vdd vref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtimer_bias ib_tmr ib_tmr vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vhys hys 0 0
@@ -19,9 +19,8 @@ vsupply source 0 dc {vdd} ac 0
 rsource source vdd 10
 
 .control
-* The bias and the core also balance at zero current, and their start-ups act only on a rising
-* rail, so the operating point is taken from a 400 us transient from 0 V instead of a DC solve.
-optran 0 0 0 0.5u 400u 0
+* The transient fallback is switched off, so an operating point that is not a DC solution fails the run.
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 alter @vprobe[acmag] = 1

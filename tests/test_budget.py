@@ -47,26 +47,51 @@ def test_groups(file_name, instance, group):
     assert budget.group_of(file_name, instance) == group
 
 
-def test_spread_reads_the_mismatch_line():
-    output = ("threshold tt: vfall=2.8999\n"
-              "threshold tt mismatch: vfall=2.8041..2.959(sigma 0.0475), release_us=1..2(sigma 0.5)\n")
-    assert budget.spread(output) == (2.8041, 2.959, 0.0475)
+def runs(tmp_path, posts):
+    for sample, text in posts.items():
+        folder = tmp_path / f"tt_sample_{sample}"
+        folder.mkdir()
+        if text is not None:
+            (folder / "post.log").write_text(text)
+        (folder / "run.log").write_text("Circuit: threshold\ndoAnalyses: TRAN: Timestep too small; time = 4e-05\n")
+    return str(tmp_path)
 
 
-@pytest.mark.parametrize("output", [
-    "threshold tt: vfall=2.8999\n",
-    "threshold tt mismatch: 1 of 50 runs failed: ngspice: Error: timestep too small\n",
-    "threshold tt mismatch: vfall=2.80..2.9x(sigma 0.04)\n",
-    "",
-])
-def test_spread_fails_without_a_readable_line(output):
+def test_samples_are_read_from_each_run(tmp_path):
+    folder = runs(tmp_path, {1: "vfall = 2.90\n", 2: "vfall = 2.94\n", 3: None, 4: "ngspice: no figure\n"})
+    values, failures = budget.sample_values(folder, 5)
+    assert values == {1: 2.90, 2: 2.94}
+    assert sorted(failures) == [3, 4, 5]
+    assert "Timestep too small" in failures[3]
+    assert failures[5] == "no run"
+
+
+def test_a_garbled_sample_fails(tmp_path):
+    folder = runs(tmp_path, {1: "vfall = 2.90\n", 2: "vfall = 2.9x\n"})
     with pytest.raises(budget.BudgetError):
-        budget.spread(output)
+        budget.sample_values(folder, 2)
+
+
+def test_too_few_samples_fail(tmp_path):
+    folder = runs(tmp_path, {1: "vfall = 2.90\n", 2: None})
+    with pytest.raises(budget.BudgetError):
+        budget.sample_values(folder, 2)
+
+
+def test_spread_takes_the_sample_sigma():
+    lowest, highest, sigma = budget.spread({1: 2.90, 2: 2.94, 3: 2.92})
+    assert (lowest, highest) == (2.90, 2.94)
+    assert sigma == pytest.approx(0.02)
 
 
 def test_table_adds_the_groups_in_quadrature():
-    results = {budget.WHOLE: (2.8, 3.0, 0.006), "npn array": (2.85, 2.95, 0.003), "divider": (2.88, 2.92, 0.004)}
+    results = {
+        budget.WHOLE: ({1: 2.90, 2: 2.94, 3: 2.92}, {}),
+        "npn array": ({1: 2.91, 2: 2.93}, {3: "Timestep too small"}),
+        "divider": ({1: 2.92, 2: 2.92 + 0.02 * 2 ** 0.5}, {}),
+    }
     counts = {"npn array": 10, "divider": 5, "rest": 1}
-    text = budget.table(results, counts, 50, "a test")
-    assert "whole                     16       6.0" in text
-    assert text.splitlines()[-1].split()[-1] == "5.0"
+    text = budget.table(results, counts, 3, "a test")
+    assert "whole                     16       3      20.0" in text
+    assert text.splitlines()[-2].split()[-1] == "24.5"
+    assert text.splitlines()[-1] == "# npn array, sample 3 gave no vfall: Timestep too small"
