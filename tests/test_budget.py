@@ -53,7 +53,7 @@ def runs(tmp_path, posts):
         folder.mkdir()
         if text is not None:
             (folder / "post.log").write_text(text)
-        (folder / "run.log").write_text("Circuit: threshold\ndoAnalyses: TRAN: Timestep too small; time = 4e-05\n")
+        (folder / "run.log").write_text("Circuit: threshold\nxdut.xamplifier.mirror  -2e-15\ndoAnalyses: TRAN: Timestep too small; time = 4e-05\n")
     return str(tmp_path)
 
 

@@ -174,7 +174,7 @@ def reason(log):
         return "no run"
     with open(log, errors="replace") as handle:
         for line in handle:
-            if "rror" in line or "too small" in line:
+            if re.search(r"\berror\b|too small", line, re.IGNORECASE):
                 return line.strip()
     return "no vfall"
 
