@@ -7,6 +7,10 @@ rsource source vdd 10
 creset rst_n 0 1p
 cgood rail_ok 0 100f
 
+* Every node gets 1 Tohm to ground, under 4 pA at the rail. Without it the Newton steps of the
+* DC solve met a singular matrix inside the rppd and rhigh models and gave up.
+.option rshunt=1e12
+
 .control
 * A DC solve that fails falls back to a transient from 0 V, which starts the loops and would hide
 * a start-up that does not act at DC. The fallback is switched off, so such a run prints nothing.

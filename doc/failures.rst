@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first circuits were built is kept here with its cause and its fix. Every figure is from a schematic simulation. Figures of a single block come from the block benches used while it was designed, which are not kept in the project. Figures of the whole macro come from ``signoff sim`` or ``signoff run`` of ``signoff/chrono_warden.toml`` at the corner named, and from ``make late_fall`` for the late fall.
+Each failure met while the circuits were built and revised is kept here with its cause and its fix. Every figure is from a schematic simulation. Figures of a single block come from the block benches used while it was designed, which are not kept in the project. Figures of the whole macro come from ``signoff sim`` or ``signoff run`` of ``signoff/chrono_warden.toml`` at the corner named, and from ``make late_fall`` for the late fall.
 
 Bias
 ----
@@ -69,8 +69,35 @@ Falling threshold low under mismatch
 Runt release after a short request
    A request shorter than the release path's reset could let ``rst_n`` rise again for a moment before C_T was emptied. The latched discharge now gates the output stage as well as the request.
 
-Release during a fall late in the delay (open)
-   The recorded late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and ``rst_n`` still rises 3 us into the fall, 4 us before the comparator drops ``ok``. ``vref`` is coupled to the rail by the gate capacitance of the comparator's input pair to its tail node, which follows vdd, so it dips by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passes it. The same coupling moves ``vref`` by 40 mV on the 200 mV step, where the tap moves alike and no reset follows. A fix needs less coupling from the rail into ``vref`` or a C_T comparator that sees the same coupling on both inputs, and is not built yet.
+Release during a fall late in the delay
+   The late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and in the first circuit ``rst_n`` still rose 3 us into the fall, 4 us before the comparator dropped ``ok``. ``vref`` was coupled to the rail through the gate-to-well capacitance of the comparator's input pair, whose n-well sat on vdd, so it dipped by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passed it. The same coupling moved ``vref`` by 41 mV on the 200 mV step. The pair's well now sits on its tail and ``vref`` has a small filter capacitor, and the ``late_fall`` bench holds ``rst_n`` low at every corner.
+
+Second revision
+---------------
+
+Mismatch budget read from ten seeds
+   Ten seeds put the falling threshold's groups at 5 to 25 mV. On 50 seeds the same groups gave up to twice as much (npn array 23.5 mV, amplifier load 23.0 mV, folding sinks 19.8 mV, bandgap mirrors 12.7 mV, divider 7.9 mV, comparator 7.8 mV), and they add up to the whole, 44.9 mV (``runs/mismatch_budget_first.txt``). The budget is now taken on 50 seeds by ``make mismatch_budget``.
+
+Width spread of narrow devices
+   The kit draws each MOS width with a sigma of 3 nm and each rhigh width with 10 nm, whatever the device's area. Longer channels alone therefore left the 0.7 um amplifier load and the 1.35 um sinks far above their share. The load, the sinks and the bandgap mirrors were made wider as well as longer. A divider of 1 um rhigh units cut its term from 7.9 to 3.0 mV on 20 seeds, but the larger string capacitance made the assertion on the 1 V/us fall about 2 us slower (12.4 us at tt), so the divider keeps its 0.5 um units.
+
+Bias start-up by a switch on pbias
+   A DC start-up that pulled ``pbias`` down through a switch drove microamperes through the mirrors and stopped the simulator at ff_hot. The always-on pull-up's own current now flows through a diode into ``nbias``, and the sense device on ``nbias`` turns the diode off once the loop runs.
+
+Bandgap start-up node left floating
+   A bare current comparator between a mirror copy and a sink copy stalled the simulator at the hand-over on slow power-up ramps. A pmos diode now carries whatever the mirror copy cannot supply, and the injector mirrors it into ``va``, so the node stays low-impedance.
+
+Comparator lag
+   The first comparator rested its stage 1 about half a volt from the gain stage's trip point, and took 17 to 20 us to flip on the 1 ms ramp. Two clamps from the second stage back to stage 1 now hold it within a few tens of millivolts of the trip point, which cut the lag to about 4 us. Longer loads held the mirror node back for about 4 us after the large overdrive at 3.6 V, a wide third-stage load kicked ``ib`` and made the comparator oscillate near balance at ff_hot, and a weak sink gated by the tap on the output node kicked the tap at every flip and stopped the simulator. Each was undone.
+
+Qualifier slow on a 1 ms ramp
+   The qualifier's diode node, charged by 2.5 nA through an 800 um gate, lagged a 1 ms ramp, and at ff_hot its level rose to about 3.0 V, where the simulator stopped. Both devices now run at 10 nA on 200 um. Shortening only the sensing gate let the diode's own gate couple the node up on a fast rail, and the qualifier read a 2.0 V rail as good for about 120 us.
+
+vref filter too large
+   A 1 pF filter capacitor on ``vref`` held the step's excursion down, but ``vref`` recovers from a dip with the time constant R3 C, which added to the assertion time on the fall. The filter is 0.2 pF.
+
+No DC operating point
+   With the transient fallback switched off, the DC solve of the whole macro fails at every corner, and that of the loop bench's circuit converges only at some corners, with Newton meeting a singular matrix inside the rppd and rhigh models. A shunt of 1 Tohm on every node made the solve converge at some corners and not others. Where the loop bench does converge at DC, its phase margin is about 7 deg lower than from the transient operating point, which is not yet explained. The loop bench keeps its operating point from a 400 us transient, and the DC rows stay in ``signoff/pending``.
 
 Simulation
 ----------
