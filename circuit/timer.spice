@@ -133,18 +133,18 @@ xhysn hys rst_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * estimated wire loads
 * The logic nodes carry 20 fF, the NAND stack's inner nodes 5 fF and the nodes of the two small
-* comparators 10 fF. The Schmitt triggers' inner nodes, and the release trigger's supply and
-* output nodes, carry 50 fF. With only their junctions there, or with 20 fF on the release
-* trigger, a slow regenerative flip stopped the simulator on a timestep too small.
+* comparators 10 fF. The Schmitt triggers' inner and starved supply nodes, and the release
+* trigger's output, carry 50 fF. With only their junctions there, or with 20 fF, a slow
+* regenerative flip stopped the simulator on a timestep too small.
 cwire_qualsense qualsense vss 20f
-cwire_qualtop qualtop vss 20f
+cwire_qualtop qualtop vss 50f
 cwire_qualpu qualpu vss 50f
 cwire_qualpd qualpd vss 50f
 cwire_qual qual vss 50f
-cwire_readytop readytop vss 20f
+cwire_readytop readytop vss 50f
 cwire_readypu readypu vss 50f
 cwire_readypd readypd vss 50f
-cwire_readybot readybot vss 20f
+cwire_readybot readybot vss 50f
 cwire_notready notready vss 50f
 cwire_ready ready vss 20f
 cwire_request request vss 20f
