@@ -174,32 +174,32 @@ The first circuit met every row at the three corners on the schematic. It was th
      - The falling threshold's sigma was 45 to 50 mV at the rail with the ten seeds at each corner, against a budget of 26 mV, and the rising threshold reached 3.047 V on some seeds. Such a part never releases on a 3.0 V rail.
      - serious
      - A larger npn array, a wider and longer amplifier load and sinks, larger bandgap mirrors, and the thresholds centred last.
-     - ``vfall_mismatch`` and ``vrise_mismatch`` at every corner. The 50-seed budget (``make mismatch_budget``) before and after, in ``runs/``.
+     - ``vfall_mismatch`` and ``vrise_mismatch`` at every corner, and the 50-seed budget (``make mismatch_budget``) in ``runs/``. The first circuit's budget is recorded. The new reference core is a candidate not yet in the design, so ``vrise_mismatch`` and the final budget stand in ``signoff/pending``.
    * - 24
      - On 10 ms ramps the hysteresis was 41 to 48 mV. Only the comparator's lag on the 1 ms ramp, about 13 mV per edge, lifted it above 50 mV there.
      - serious
      - Static hysteresis of about 56 mV and a faster comparator.
-     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner.
+     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner, met.
    * - 25
      - ``vref`` dropped 41 mV within 20 ns of the 200 mV step, and ``tap`` 73 mV where its ratio gives 41 mV, through the n-wells of the pmos input pairs on vdd. The same coupling released ``rst_n`` for 4 us during a fall late in the release delay at ff_hot.
      - serious
      - The comparator's pair well on its tail and a filter capacitor on ``vref``.
-     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner.
+     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner. ``late_fall_hold`` is met. ``vref_step`` waits for the filter of the new reference core and stands in ``signoff/pending``.
    * - 26
      - A DC operating point found the bias and the bandgap stopped at every corner, because both start-ups acted only on a rising rail.
      - serious
      - Start-ups that also act at DC and inject nothing once the loops run.
-     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner. The loop bench takes a plain operating point.
+     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner, and a plain operating point for the loop bench. All three stand in ``signoff/pending``, because the DC solve does not converge at every corner.
    * - 27
      - A 1 ms power-up stopped the simulator at ff_hot as the qualifier's output began to flip near 3.0 V, and a trip run whose step could reach 5 us stopped at every corner.
      - serious
      - The qualifier and the starved flips mended.
-     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner.
+     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner, met.
    * - 28
      - With Rz shorted the phase margin was still 72.5 to 74.5 deg, so an Rz-shorted fault failed no row.
      - moderate
      - The second stage keeps its balance. The loop with and without Rz is recorded at every corner, and another compensation slip is planted.
-     - The planted fault with Rz's body on vss, caught by ``vref_step``. The loop figures with and without Rz in the architecture.
+     - The planted fault with Rz's body on vss, aimed at ``vref_step``, which cannot catch it until that row is met. The loop figures with and without Rz in the architecture.
 
 Fourth review
 -------------

@@ -69,11 +69,13 @@ Falling threshold low under mismatch
 Runt release after a short request
    A request shorter than the release path's reset could let ``rst_n`` rise again for a moment before C_T was emptied. The latched discharge now gates the output stage as well as the request.
 
-Release during a fall late in the delay
-   The late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and in the first circuit ``rst_n`` still rose 3 us into the fall, 4 us before the comparator dropped ``ok``. ``vref`` was coupled to the rail through the gate-to-well capacitance of the comparator's input pair, whose n-well sat on vdd, so it dipped by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passed it. The same coupling moved ``vref`` by 41 mV on the 200 mV step. The pair's well now sits on its tail and ``vref`` has a small filter capacitor, and the ``late_fall`` bench holds ``rst_n`` low at every corner.
+Release during a fall late in the delay (open)
+   The late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and ``rst_n`` still rises 3 us into the fall, 4 us before the comparator drops ``ok``. ``vref`` is coupled to the rail through the gate-to-well capacitance of the comparator's input pair, whose n-well sits on vdd, so it dips by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passes it. The same coupling moves ``vref`` by 41 mV on the 200 mV step. In the second revision the pair's well sits on its tail and the C_T comparator no longer kicks ``vref``, and the ``late_fall`` bench then holds ``rst_n`` low at every corner, but the revision is not yet in the design.
 
 Second revision
 ---------------
+
+These failures were met while the second revision of every block was built. The revision is not yet in the design (Architecture, Second revision), and the last two entries below are why.
 
 Mismatch budget read from ten seeds
    Ten seeds put the falling threshold's groups at 5 to 25 mV. On 50 seeds the same groups gave up to twice as much (npn array 23.5 mV, amplifier load 23.0 mV, folding sinks 19.8 mV, bandgap mirrors 12.7 mV, divider 7.9 mV, comparator 7.8 mV), and they add up to the whole, 44.9 mV (``runs/mismatch_budget_first.txt``). The budget is now taken on 50 seeds by ``make mismatch_budget``.
@@ -82,7 +84,7 @@ Width spread of narrow devices
    The kit draws each MOS width with a sigma of 3 nm and each rhigh width with 10 nm, whatever the device's area. Longer channels alone therefore left the 0.7 um amplifier load and the 1.35 um sinks far above their share. The load, the sinks and the bandgap mirrors were made wider as well as longer. A divider of 1 um rhigh units cut its term from 7.9 to 3.0 mV on 20 seeds, but the larger string capacitance made the assertion on the 1 V/us fall about 2 us slower (12.4 us at tt), so the divider keeps its 0.5 um units.
 
 Bias start-up by a switch on pbias
-   A DC start-up that pulled ``pbias`` down through a switch drove microamperes through the mirrors and stopped the simulator at ff_hot. The always-on pull-up's own current now flows through a diode into ``nbias``, and the sense device on ``nbias`` turns the diode off once the loop runs.
+   A DC start-up whose switch on ``pbias`` was driven to the rail put microamperes through the mirrors and stopped the simulator at ff_hot. The always-on pull-up's current now flows through a diode, and the start-up device mirrors ten times that current into ``pbias``, a few hundred nanoamperes, until the sense device on ``nbias`` takes the whole pull-up current. The pull-up's channel takes about a picocoulomb from its drain as the rail rises, which pulled the start-up node below vss, so a second diode keeps that drain off the node.
 
 Bandgap start-up node left floating
    A bare current comparator between a mirror copy and a sink copy stalled the simulator at the hand-over on slow power-up ramps. A pmos diode now carries whatever the mirror copy cannot supply, and the injector mirrors it into ``va``, so the node stays low-impedance.
@@ -90,11 +92,17 @@ Bandgap start-up node left floating
 Comparator lag
    The first comparator rested its stage 1 about half a volt from the gain stage's trip point, and took 17 to 20 us to flip on the 1 ms ramp. Two clamps from the second stage back to stage 1 now hold it within a few tens of millivolts of the trip point, which cut the lag to about 4 us. Longer loads held the mirror node back for about 4 us after the large overdrive at 3.6 V, a wide third-stage load kicked ``ib`` and made the comparator oscillate near balance at ff_hot, and a weak sink gated by the tap on the output node kicked the tap at every flip and stopped the simulator. Each was undone.
 
+C_T comparator kicking vref
+   Once released, C_T charges to the rail and the C_T side of the C_T comparator's pair is off, so the ``vref`` side's output and the tail rose to the rail. Emptying C_T then swept the tail down by 1.6 V and pulled ``vref`` down by up to 100 mV through the ``vref`` device's channel, just as reset asserted. A long diode now holds that output near 0.7 V, so the tail stays one source-gate drop above ``vref``, and C_T is emptied over about 2 us instead of 100 ns.
+
 Qualifier slow on a 1 ms ramp
    The qualifier's diode node, charged by 2.5 nA through an 800 um gate, lagged a 1 ms ramp, and at ff_hot its level rose to about 3.0 V, where the simulator stopped. Both devices now run at 10 nA on 200 um. Shortening only the sensing gate let the diode's own gate couple the node up on a fast rail, and the qualifier read a 2.0 V rail as good for about 120 us.
 
 vref filter too large
    A 1 pF filter capacitor on ``vref`` held the step's excursion down, but ``vref`` recovers from a dip with the time constant R3 C, which added to the assertion time on the fall. The filter is 0.2 pF.
+
+Falling threshold pushed out of the window (open)
+   Rs of one unit instead of three quarters lowered the falling threshold by about 14 mV, and with the first reference core's spread one of the thirty fixed-seed samples fell to 2.796 V at ff_hot. One more unit in the top leg brought it back, but then two of the ten samples at ss_cold stopped on a time step too small at the falling crossing, and with the revised reference core as well two trip samples and the 1 ms power-up at ff_hot stopped the same way. The revised comparator's trip with a 5 us step limit also stops at tt. Until the revision runs to the end on every sample, the design keeps its first circuits.
 
 No DC operating point
    With the transient fallback switched off, the DC solve of the whole macro fails at every corner, and that of the loop bench's circuit converges only at some corners, with Newton meeting a singular matrix inside the rppd and rhigh models. A shunt of 1 Tohm on every node made the solve converge at some corners and not others. Where the loop bench does converge at DC, its phase margin is about 7 deg lower than from the transient operating point, which is not yet explained. The loop bench keeps its operating point from a 400 us transient, and the DC rows stay in ``signoff/pending``.
