@@ -199,7 +199,7 @@ The first circuit met every row at the three corners on the schematic. It was th
      - With Rz shorted the phase margin was still 72.5 to 74.5 deg, so an Rz-shorted fault failed no row.
      - moderate
      - The second stage keeps its balance. The loop with and without Rz is recorded at every corner, and another compensation slip is planted.
-     - The planted fault with Rz's body on vss, aimed at ``vref_step``, which cannot catch it until that row is met. The loop figures with and without Rz in the architecture.
+     - The planted fault with Rz's body on vss, which moves ``vref`` by about 100 mV through the step and fails ``step_no_reset`` at every corner. The loop figures with and without Rz in the architecture.
 
 Fourth review
 -------------
