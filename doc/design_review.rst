@@ -179,22 +179,22 @@ The first circuit met every row at the three corners on the schematic. It was th
      - On 10 ms ramps the hysteresis was 41 to 48 mV. Only the comparator's lag on the 1 ms ramp, about 13 mV per edge, lifted it above 50 mV there.
      - serious
      - Static hysteresis of about 56 mV and a faster comparator.
-     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner, met.
+     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner. The second revision meets ``hysteresis_slow`` but is not in the design yet, so the row stands in ``signoff/pending``.
    * - 25
      - ``vref`` dropped 41 mV within 20 ns of the 200 mV step, and ``tap`` 73 mV where its ratio gives 41 mV, through the n-wells of the pmos input pairs on vdd. The same coupling released ``rst_n`` for 4 us during a fall late in the release delay at ff_hot.
      - serious
      - The comparator's pair well on its tail and a filter capacitor on ``vref``.
-     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner. ``late_fall_hold`` is met. ``vref_step`` waits for the filter of the new reference core and stands in ``signoff/pending``.
+     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner. The second revision meets ``late_fall_hold`` but is not in the design yet, and ``vref_step`` waits for the filter of the new reference core, so both stand in ``signoff/pending``.
    * - 26
      - A DC operating point found the bias and the bandgap stopped at every corner, because both start-ups acted only on a rising rail.
      - serious
      - Start-ups that also act at DC and inject nothing once the loops run.
-     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner, and a plain operating point for the loop bench. All three stand in ``signoff/pending``, because the DC solve does not converge at every corner.
+     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner, and a plain operating point for the loop bench. ``bias_start_dc`` is met. ``ref_start_dc`` and the plain operating point stand in ``signoff/pending``, because the first bandgap's start-up does not act at DC and the DC solve with the revised core does not converge at every corner.
    * - 27
      - A 1 ms power-up stopped the simulator at ff_hot as the qualifier's output began to flip near 3.0 V, and a trip run whose step could reach 5 us stopped at every corner.
      - serious
      - The qualifier and the starved flips mended.
-     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner, met.
+     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner, met. The trip bench with a 5 us step limit still stops at tt with the revised comparator.
    * - 28
      - With Rz shorted the phase margin was still 72.5 to 74.5 deg, so an Rz-shorted fault failed no row.
      - moderate

@@ -48,7 +48,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Loop unity-gain frequency and gain margin (`loop`) |  | 8.6 kHz, 22.4 dB |  | no row |
 | Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −53 dB |  | no row |
 | Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 | 0.972 to 0.976 | met |
-| vref excursion through the step (`step.vref_dev_mv`) |  | 41 mV |  | no row |
+| vref excursion through the step (`vref_step`) | at most 10 mV | 41.2 mV | 40.8 to 42.2 mV | not met, pending |
 | Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 8.1 us | 6.4 to 8.9 us | met |
 | Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | 3.4e-6 | up to 4.0e-6 | met |
 | Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | 3.4e-9 | up to 1.3e-6 | met |
@@ -56,6 +56,13 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 126 us | 126 to 148 us | met |
 | Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
 | Bandgap branch current after 10 us and 10 ms power-up (`ref_start_*`) | at least 10 nA | 131 nA | 120 to 143 nA | met |
+| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V |  | 2.868 to 3.047 V, 9 of 30 above | not met, pending |
+| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 48.8 mV | 48.8 and 51.6 mV, no figure at ff_hot (time step too small) | not met, pending |
+| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | 0.0013 | 0.0011 to 1.0 (ff_hot) | not met, pending |
+| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | 1.1e-6 | up to 1.1e-6 | met |
+| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 142 us | 131 to 166 us | met |
+| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
+| Bandgap branch current at a DC operating point (`ref_start_dc`) | at least 10 nA | 0.0004 nA | up to 0.017 nA | not met, pending |
 | Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.03 uA |  | met |
 | Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA |  | 1.26 uA | met, stretch |
 | Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 0.8 deg (78.5 against 79.3) |  | met |
@@ -63,7 +70,11 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Hand-predicted p1, p2 and zero (`handcalc`) |  | 0.0018 Hz, 100 kHz, 115 kHz (left half-plane) |  | no row |
 | Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
 
-The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. A 1 V/us fall that starts 8 % of the delay before the release holds `rst_n` low at tt and ss_cold, but at ff_hot `rst_n` rises for 4 us during the fall, because `vref` dips with the rail. This is described in `doc/failures.rst` and listed in `signoff/pending`. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the same sign-off run.
+The planted fault `tests/faults/rz_body_on_vss.patch` ties the nulling resistor's body to vss, which moves `vref` by about 100 mV through the step and fails `step_no_reset` at every corner, and the sign-off run's faults check catches it.
+
+The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. The crossings have not been run yet. The falling threshold's mismatch budget on 50 seeds (`runs/mismatch_budget_first.txt`) gives a sigma of 44.9 mV for the whole, against 23.5 mV for the npn array alone, 23.0 mV for the amplifier's load mirror, 19.8 mV for its folding sinks, 14.1 mV for its input pair, 12.7 mV for the bandgap mirrors, 7.9 mV for the divider and 7.8 mV for the comparator. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the sign-off run of the first circuits.
+
+A second revision of every block, which answers the review of the first circuits (`doc/design_review.rst`), has been built and run but is not yet in the design, because some of its runs stop on a time step too small. It is described in `doc/architecture.rst` (Second revision), and the rows it is for stand in `signoff/pending`.
 
 ## Sign-off
 
@@ -90,7 +101,8 @@ python3 -m pip install numpy pytest && make test
 | `make check` | The project's own tests (pytest) |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make test` | Both of the above |
-| `make recorded` | The long cases outside CI: dwells at 2.0, 2.2 and 2.4 V on the way up, and a fall late in the release delay, at every corner, written to `runs/` |
+| `make recorded` | The long cases outside CI: dwells at 2.0, 2.2 and 2.4 V on the way up at every corner, and the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, each process against the other extreme of the passives), written to `runs/` |
+| `make mismatch_budget` | The falling threshold's sigma on 50 fixed seeds at tt, for the whole and for each group of devices alone, written to `runs/mismatch_budget.txt` |
 | `make characterise` | `make signoff` and `make recorded`, then the datasheet curves in `doc/figures/` |
 | `make npn`, `make divider` | Regenerate the npn array and the divider string from their scripts |
 
@@ -101,8 +113,9 @@ python3 -m pip install numpy pytest && make test
 | `circuit/` | One subcircuit a block, and the scripts that type out the npn array and the divider |
 | `benches/` | ngspice decks, their measurement code (`measure.py`) and the hand calculation of the loop (`handcalc.py`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `runs/` | The configuration and results of the recorded long cases |
-| `tests/` | Tests of the measurement code |
-| `doc/` | Architecture, design review, design failures and the datasheet |
+| `runs/` | The configurations and results of the recorded long cases and of the mismatch budget |
+| `tests/` | Tests of the measurement and budget code, and the planted faults in `tests/faults/` |
+| `tools/` | The scripts of the recorded cases, the mismatch budget and the datasheet curves |
+| `doc/` | Architecture, design review, design failures and the datasheet curves |
 
 The reference for the hand calculation is the worked solution Miller Compensation of a Two-Pole Op Amp (Advanced Electronics national examination, December 2018, Question 3), steps 3 to 7.
