@@ -19,8 +19,8 @@ vsupply source 0 dc {vdd} ac 0
 rsource source vdd 10
 
 .control
-* A plain DC solve of this circuit does not converge at every corner (the op bench shows where),
-* so the operating point is taken from a 400 us transient from 0 V, in which the start-ups act.
+* The bandgap's start-up acts only on a rising rail, so a DC solve finds the core stopped. The
+* operating point is taken from a 400 us transient from 0 V instead, in which the start-ups act.
 optran 0 0 0 0.5u 400u 0
 set wr_singlescale
 set wr_vecnames

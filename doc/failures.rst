@@ -105,7 +105,7 @@ Falling threshold pushed out of the window (open)
    Rs of one unit instead of three quarters lowered the falling threshold by about 14 mV, and with the first reference core's spread one of the thirty fixed-seed samples fell to 2.796 V at ff_hot. One more unit in the top leg brought it back, but then two of the ten samples at ss_cold stopped on a time step too small at the falling crossing, and with the revised reference core as well two trip samples and the 1 ms power-up at ff_hot stopped the same way. The revised comparator's trip with a 5 us step limit also stops at tt. Until the revision runs to the end on every sample, the design keeps its first circuits.
 
 No DC operating point
-   With the transient fallback switched off, the DC solve of the whole macro fails at every corner, and that of the loop bench's circuit converges only at some corners, with Newton meeting a singular matrix inside the rppd and rhigh models. A shunt of 1 Tohm on every node made the solve converge at some corners and not others. Where the loop bench does converge at DC, its phase margin is about 7 deg lower than from the transient operating point, which is not yet explained. The loop bench keeps its operating point from a 400 us transient. With the first circuits the DC solve converges at every corner with the bias running and the bandgap stopped, so ``ref_start_dc`` stays in ``signoff/pending``.
+   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner, and that of the loop bench's circuit converges only at some corners, with Newton meeting a singular matrix inside the rppd and rhigh models. A shunt of 1 Tohm on every node made the solve converge at some corners and not others. Where the loop bench does converge at DC, its phase margin is about 7 deg lower than from the transient operating point, which is not yet explained. The loop bench keeps its operating point from a 400 us transient. With the first circuits the DC solve converges at every corner with the bias running and the bandgap stopped, so ``ref_start_dc`` stays in ``signoff/pending``.
 
 Simulation
 ----------

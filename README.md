@@ -72,7 +72,7 @@ Every figure below comes from the schematic (transistor level, with junction are
 
 The planted fault `tests/faults/rz_body_on_vss.patch` ties the nulling resistor's body to vss, which moves `vref` by about 100 mV through the step and fails `step_no_reset` at every corner, and the sign-off run's faults check catches it.
 
-The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. The crossings have not been run yet. The falling threshold's mismatch budget on 50 seeds (`runs/mismatch_budget_first.txt`) gives a sigma of 44.9 mV for the whole, against 23.5 mV for the npn array alone, 23.0 mV for the amplifier's load mirror, 19.8 mV for its folding sinks, 14.1 mV for its input pair, 12.7 mV for the bandgap mirrors, 7.9 mV for the divider and 7.8 mV for the comparator. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the sign-off run of the first circuits.
+The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. The crossings have not been run yet. The falling threshold's mismatch budget of the schematic on 50 seeds at tt (`make mismatch_budget`, `runs/mismatch_budget_first.txt`) gives a sigma of 44.9 mV for the whole, against 23.5 mV for the npn array alone, 23.0 mV for the amplifier's load mirror, 19.8 mV for its folding sinks, 14.1 mV for its input pair, 12.7 mV for the bandgap mirrors, 7.9 mV for the divider and 7.8 mV for the comparator. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the sign-off run of the first circuits.
 
 A second revision of every block, which answers the review of the first circuits (`doc/design_review.rst`), has been built and run but is not yet in the design, because some of its runs stop on a time step too small. It is described in `doc/architecture.rst` (Second revision), and the rows it is for stand in `signoff/pending`.
 
