@@ -20,6 +20,8 @@ DEVICES = {
     "sink": f"n.{AMPLIFIER}.xsink_plus.{NMOS}",
     "cascode": f"n.{AMPLIFIER}.xcascode_plus.{NMOS}",
     "load": f"n.{AMPLIFIER}.xload_stage1.{PMOS}",
+    "load_diode": f"n.{AMPLIFIER}.xload_mirror.{PMOS}",
+    "cascode_mirror": f"n.{AMPLIFIER}.xcascode_minus.{NMOS}",
     "second": f"n.{AMPLIFIER}.xsecond.{PMOS}",
     "sink_out": f"n.{AMPLIFIER}.xsink_out.{NMOS}",
     "mirror_a": f"n.{BANDGAP}.xma.{PMOS}",
@@ -27,15 +29,17 @@ DEVICES = {
     "mirror_c": f"n.{BANDGAP}.xmc.{PMOS}",
     "copy_ref": f"n.{BANDGAP}.xmiref.{PMOS}",
     "copy_ready": f"n.{BANDGAP}.xmirdy.{PMOS}",
+    "start_sense": f"n.{BANDGAP}.xstart_sense.{PMOS}",
 }
 MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd")
 UNITS = {"q1": f"q.{BANDGAP}.xq.xq1_001.qnpn13g2", "q2": f"q.{BANDGAP}.xq.xq2_001.qnpn13g2"}
-NPN_VALUES = ("gm", "cbe", "cbep")
+NPN_VALUES = ("gm", "cbe", "cbep", "cbcp")
 RESISTORS = {"rz": f"n.{AMPLIFIER}.xzero.nr1", "r_one": f"n.{BANDGAP}.xr1.nr1", "r_two": f"n.{BANDGAP}.xr2a.nr1"}
 RESISTOR_VALUES = ("r_dc", "a1", "p1")
 CAPACITOR = f"c.{AMPLIFIER}.xmiller.c1"
 
-# rppd parasitics per end of the kit's model card (ca, cp) and each npn13G2 unit's substrate capacitor
+# rppd parasitics per end of the kit's model card (ca, cp) and each npn13G2 unit's substrate capacitor,
+# which the collector reaches only through its collector-substrate junction (cbcp)
 RPPD_AREA = 90e-18 / 1e-12
 RPPD_PERIMETER = 25e-18 / 1e-6
 NPN_SUBSTRATE = 2.30e-14 - 1.50e-15
@@ -84,6 +88,9 @@ def predict(point, frequency):
     """The hand loop gain and its figures from the operating point's small-signal values."""
     stage = amplifier(point["gm1"], point["gm2"], point["r1"], point["rl"], point["c1"], point["cl"], point["cc"], point["rz"])
     forward = response(stage["gain"], stage["poles_hz"], [stage["zero_hz"]], frequency)
+    # Half of the signal passes the load's mirror node, which gives a pole there and a zero at twice it.
+    mirror_pole = point["g_mirror"] / (2 * math.pi * point["c_mirror"])
+    forward = forward * response(1.0, [mirror_pole], [2 * mirror_pole], frequency)
     loop = forward * feedback(frequency, point["gm_mirror"], point["ga"], point["ca"], point["gb"], point["cb"],
                               point["r_one"], point["gq2"], point["cq2"], point["r_two"])
     figures = measure.margins(numpy.asarray(frequency), loop)
@@ -139,15 +146,19 @@ def unit_counts(netlist):
     return counts
 
 
+def series(first, second):
+    return first * second / (first + second)
+
+
 def small_signal(point, counts):
     """The two-node and feedback network values from the operating point."""
     value = point.get
     fold = value("sink_gds") + value("pair_plus_gds")
     cascode = value("cascode_gm") + value("cascode_gmb") + value("cascode_gds")
     stage_one = value("load_gds") + value("cascode_gds") * fold / (cascode + fold)
-    gates = ("mirror_a", "mirror_b", "mirror_c", "copy_ref", "copy_ready")
+    gates = ("mirror_a", "mirror_b", "mirror_c", "copy_ref", "copy_ready", "start_sense")
     q1_count, q2_count = counts["q1"], counts["q2"]
-    unit = {name: value(f"{name}_cbe") + value(f"{name}_cbep") + NPN_SUBSTRATE for name in UNITS}
+    unit = {name: value(f"{name}_cbe") + value(f"{name}_cbep") + series(value(f"{name}_cbcp"), NPN_SUBSTRATE) for name in UNITS}
     return {
         "gm1": 0.5 * (value("pair_plus_gm") + value("pair_minus_gm")),
         "gm2": value("second_gm"),
@@ -157,11 +168,15 @@ def small_signal(point, counts):
         "cl": sum(value(f"{gate}_cgg") for gate in gates) + abs(value("second_cdd")) + abs(value("sink_out_cdd")) + PGATE_WIRE,
         "cc": value("cc"),
         "rz": value("rz_r_dc"),
+        "g_mirror": value("load_diode_gm") + value("load_diode_gds") + value("cascode_mirror_gds"),
+        "c_mirror": value("load_diode_cgg") + value("load_cgg") + abs(value("load_diode_cdd")) + abs(value("cascode_mirror_cdd")),
         "gm_mirror": 0.5 * (value("mirror_a_gm") + value("mirror_b_gm")),
         "ga": q1_count * value("q1_gm") + value("mirror_a_gds"),
-        "ca": value("pair_minus_cgg") + abs(value("mirror_a_cdd")) + q1_count * unit["q1"] + 2.0 / 3.0 * resistor_end(point, "r_two"),
+        # The pair's sources and wells sit on the tail, which follows the inputs' common mode, so
+        # each gate loads its node with about half of its capacitance.
+        "ca": 0.5 * value("pair_minus_cgg") + abs(value("mirror_a_cdd")) + q1_count * unit["q1"] + 2.0 / 3.0 * resistor_end(point, "r_two"),
         "gb": value("mirror_b_gds"),
-        "cb": value("pair_plus_cgg") + abs(value("mirror_b_cdd")) + 2.0 / 3.0 * resistor_end(point, "r_two") + resistor_end(point, "r_one"),
+        "cb": 0.5 * value("pair_plus_cgg") + abs(value("mirror_b_cdd")) + 2.0 / 3.0 * resistor_end(point, "r_two") + resistor_end(point, "r_one"),
         "r_one": value("r_one_r_dc"),
         "gq2": q2_count * value("q2_gm"),
         "cq2": q2_count * unit["q2"] + resistor_end(point, "r_one"),

@@ -2,9 +2,10 @@
 xbias vdd 0 ib_ref ib_cmp ib_tmr bias
 xreference vdd 0 ib_ref ampout pgate vref iref irdy refcore
 xdivider vdd 0 hys tap divider
-xcomparator vdd 0 ib_cmp tap vref ok okb comparator
-* The timer's latches give the DC solve more than one answer, so the timer is left out. Its load
-* on vref, the C_T comparator's input device, is copied, and its inputs are the released state.
+* The comparator and the timer are left out, as in the op bench, and their bias diodes are copied.
+* The timer's load on vref, the C_T comparator's input device, is copied too. vref lies outside the
+* loop, so neither input changes the loop gain.
+xcomparator_bias ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtimer_input vdd vref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtimer_bias ib_tmr ib_tmr vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vhys hys 0 0
@@ -19,9 +20,11 @@ vsupply source 0 dc {vdd} ac 0
 rsource source vdd 10
 
 .control
-* The bandgap's start-up acts only on a rising rail, so a DC solve finds the core stopped. The
-* operating point is taken from a 400 us transient from 0 V instead, in which the start-ups act.
-optran 0 0 0 0.5u 400u 0
+* A plain DC solve of this circuit fails at ss_cold (Failures, No DC operating point), so the
+* operating point is taken from a 2 ms transient from 0 V. After 400 us nbias still stood 9 mV
+* above its DC level and the phase margin came out 6 to 7 deg high. At tt the 2 ms transient
+* agrees with the plain DC solve to within 0.1 mV on every node of the reference.
+optran 0 0 0 0.5u 2m 0
 set wr_singlescale
 set wr_vecnames
 alter @vprobe[acmag] = 1

@@ -25,11 +25,21 @@ xmcmp ib_cmp nbias vss vss sg13_hv_nmos w=40u l=8u ng=1 as=13.6p ad=13.6p ps=80.
 xmtmr ib_tmr nbias vss vss sg13_hv_nmos w=40u l=8u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 1:1 copy of xm1, 40 nA to the timer
 
 * start-up
-* The rising rail lifts kick through xcs, and xmstart pulls pbias down until the loop runs.
-* Once nbias is up, xmsense holds kick at vss and the start-up draws no current. Nothing
-* recharges kick while the rail is steady, so only a rail rise can restart a stopped loop.
+* The pull-up feeds kick through the diode xfeed whenever the loop is stopped, also at DC, and
+* kick then sits one diode drop high on xkick. xmstart, ten times xkick, pulls pbias down with
+* ten times the pull-up current until the loop runs. Once nbias is up, xmsense, at twice the
+* current of xm1, takes the whole pull-up current, kick falls to a few millivolts and xmstart is
+* off. The diode xkick limits the start-up current to a few hundred nanoamperes, because a switch
+* driven to the rail put microamperes through the mirrors and stopped the simulator at ff_hot.
+* The rail-rise kick through xcs starts the loop during a fast ramp. The pull-up is a single long
+* device, because the inner nodes of a stack of such devices float in the simulator. Its channel
+* takes about a picocoulomb from its drain as the rail rises, so xfeed keeps that drain off kick,
+* which the ramp would otherwise pull below vss.
 xcs vdd kick cap_cmim w=10u l=10u $ 150 fF, so kick follows most of the rail rise
-xmstart pbias kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls pbias down hard while kick is high
-xmsense kick nbias vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a twentieth of xm1, about 2 nA
+xpullup up vss vdd vdd sg13_hv_pmos w=0.3u l=800u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weakest single device, 30 to 42 nA
+xfeed up up kick vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, blocks while up is pulled low
+xkick kick kick vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode for the pull-up current
+xmstart pbias kick vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ ten times xkick, 0.3 to 0.4 uA into the mirror
+xmsense kick nbias vss vss sg13_hv_nmos w=80u l=8u ng=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u $ twice xm1, 65 to 100 nA against the pull-up
 
 .ends bias

@@ -6,32 +6,56 @@ xdiode ib ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * tail, 40 nA
 xtail tail ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 copy, 40 nA tail
 
-* input pair, 80 um2 each for 0.7 mV sigma
-xpairp stage1 inp tail vdd sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 80 um2 for about 0.7 mV sigma
-xpairn mirror inn tail vdd sg13_hv_pmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 80 um2 for about 0.7 mV sigma
+* input pair
+* The wells sit on the tail, so a rail edge does not drag vref and tap through the gate-to-well
+* capacitance. The tap drives the mirror side, so stage1 is high while the rail is good.
+xpairp mirror inp tail tail sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 144 um2 for about 0.5 mV sigma
+xpairn stage1 inn tail tail sg13_hv_pmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 144 um2 for about 0.5 mV sigma
 
-* The load runs in strong inversion, so its gm is a third of the pair's and its
-* mismatch adds 0.7 mV at the input (1.0 mV sigma in all).
-xloadd mirror mirror vss vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong inversion, gm a quarter of the pair
-xloado stage1 mirror vss vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong inversion, gm a quarter of the pair
+* load mirror
+* At 20 nA the loads run at about 0.2 V overdrive, so their gm is a third of the pair's and
+* their mismatch adds about 0.4 mV at the input. Longer loads would match better, but their
+* gates held the mirror node back for about 4 us after the large overdrive at 3.6 V.
+xloadd mirror mirror vss vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong inversion, gm a third of the pair
+xloado stage1 mirror vss vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong inversion, gm a third of the pair
 
-* These two diodes hold stage1 within about 0.45 V of the mirror node, so the input
-* device never enters triode and the recovery swing stays short. Both are off near balance.
-xclamp mirror mirror stage1 stage1 sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ off near balance
-xclampn mirror mirror stage1 vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ off near balance
+* second stage
+xgain stage2 stage1 vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow, little Miller capacitance
+xsource stage2 ib vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 45 nA, narrow to kick ib less
 
-* second stage, 40 nA
-xgain stage2 stage1 vss vss sg13_hv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ short for little stage1 capacitance
-xsource stage2 ib vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 40 nA from the bias
+* Both clamps close a loop from stage2 back to stage1, so stage1 rests within a few tens of
+* millivolts of the gain stage's trip point instead of half a volt away, and the lag on the
+* 1 ms ramp is about 4 to 6 us per edge. Near the trip stage2 sits between the clamp levels and
+* neither clamp conducts, so they add no offset. Stage2 swings only from about 0.2 V to 1.4 V,
+* so a third stage restores the full swing.
+xclamph stage1 stage1 stage2 vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum size, little Miller capacitance
+xclampl stage1 stage1 stage2 vdd sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ well on vdd, so stage2 reaches 1.4 V at ff_hot
 
-* Only the bias current can pull stage2 up. This weak sink, gated by the tap, pulls it
-* down when the bias has not started, so out stays low. It takes about 2 nA at 3.3 V.
-xleak stage2 inp vss vss sg13_hv_nmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 2 nA, holds out low without bias
+* third stage
+* The load is a narrow copy from ib, because a wide one kicked ib through its drain capacitance
+* and the comparator oscillated near balance at ff_hot.
+xthird stage3 stage2 vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ trips near 0.6 V, between the clamp levels
+xload3 stage3 ib vdd vdd sg13_hv_pmos w=0.3u l=1.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 25 nA, only while reset is asserted
+
+* Only the bias current can pull stage3 up. When the bias has not started, biased stays low and
+* xhold pulls stage3 down to one threshold, so out stays low. The tap gates only the weak sink on
+* biased, a node that does not move when the comparator flips. Gated by the tap directly on stage3,
+* the sink kicked the tap by about 3 mV at every flip and stopped the simulator there.
+xbiasedp biased ib vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 15 nA, outruns the sink at every corner
+xbiasedn biased inp vss vss sg13_hv_nmos w=0.3u l=100u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.1 to 7 nA with the rail up, empties biased without bias
+xhold vss biased stage3 stage3 sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ well on its source, so stage3 falls to about 0.65 V
 
 * output inverters
-xinvp1 outb stage2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, starved first inverter
-xinvn1 outb stage2 vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, starved first inverter
+xinvp1 outb stage3 vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small load on stage3
+xinvn1 outb stage3 vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small load on stage3
 xinvp2 out outb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, drives ok
 xinvn2 out outb vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, drives ok
+
+* estimated wire loads
+* With only their junctions on stage2 and stage3, or with 5 and 10 fF, the simulator stopped at
+* the comparator's flip on a timestep too small when its step could reach 5 us.
+cwire_stage2 stage2 vss 20f
+cwire_stage3 stage3 vss 30f
+cwire_outb outb vss 10f
 
 .ends comparator

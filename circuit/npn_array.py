@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Write npn_array.spice, the 16 + 128 diode-connected npn13G2 units of the bandgap core."""
+"""Write npn_array.spice, the 64 + 512 diode-connected npn13G2 units of the bandgap core."""
 from pathlib import Path
 
-Q1_UNITS = 16
-Q2_UNITS = 128
+Q1_UNITS = 64
+Q2_UNITS = 512
 
 
 def unit(name, node):

@@ -174,27 +174,27 @@ The first circuit met every row at the three corners on the schematic. It was th
      - The falling threshold's sigma was 45 to 50 mV at the rail with the ten seeds at each corner, against a budget of 26 mV, and the rising threshold reached 3.047 V on some seeds. Such a part never releases on a 3.0 V rail.
      - serious
      - A larger npn array, a wider and longer amplifier load and sinks, larger bandgap mirrors, and the thresholds centred last.
-     - ``vfall_mismatch`` and ``vrise_mismatch`` at every corner, and the 50-seed budget (``make mismatch_budget``) in ``runs/``. The first circuit's budget is recorded. The new reference core is a candidate not yet in the design, so ``vrise_mismatch`` and the final budget stand in ``signoff/pending``.
+     - ``vfall_mismatch`` and ``vrise_mismatch`` at every corner, and the 50-seed budget (``make mismatch_budget``) in ``runs/``. Both are met, with a sigma of 19.7 to 21.8 mV on the ten seeds and the highest rising threshold at 2.998 V. The budget is recorded for the first circuit (44.9 mV) and for the second revision (``runs/mismatch_budget.txt``).
    * - 24
      - On 10 ms ramps the hysteresis was 41 to 48 mV. Only the comparator's lag on the 1 ms ramp, about 13 mV per edge, lifted it above 50 mV there.
      - serious
      - Static hysteresis of about 56 mV and a faster comparator.
-     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner. The second revision meets ``hysteresis_slow`` but is not in the design yet, so the row stands in ``signoff/pending``.
+     - ``hysteresis_slow`` (bench ``trip_slow``, 0.1 mV/us) and ``hysteresis`` at every corner. Both are met, ``hysteresis_slow`` with 54.4 to 56.6 mV.
    * - 25
      - ``vref`` dropped 41 mV within 20 ns of the 200 mV step, and ``tap`` 73 mV where its ratio gives 41 mV, through the n-wells of the pmos input pairs on vdd. The same coupling released ``rst_n`` for 4 us during a fall late in the release delay at ff_hot.
      - serious
      - The comparator's pair well on its tail and a filter capacitor on ``vref``.
-     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner. The second revision meets ``late_fall_hold`` but is not in the design yet, and ``vref_step`` waits for the filter of the new reference core, so both stand in ``signoff/pending``.
+     - ``vref_step`` (``step.vref_dev_mv`` at most 10 mV) and ``late_fall_hold`` at every corner. Both are met, ``vref_step`` with 8.7 to 9.0 mV once C_T was clamped below the rail (Fifth review, and Failures, C_T at the rail coupling pgate).
    * - 26
      - A DC operating point found the bias and the bandgap stopped at every corner, because both start-ups acted only on a rising rail.
      - serious
      - Start-ups that also act at DC and inject nothing once the loops run.
-     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner, and a plain operating point for the loop bench. ``bias_start_dc`` is met. ``ref_start_dc`` and the plain operating point stand in ``signoff/pending``, because the first bandgap's start-up does not act at DC and the DC solve with the revised core does not converge at every corner.
+     - ``bias_start_dc`` and ``ref_start_dc`` (bench ``op``, transient fallback off) at every corner, and a plain operating point for the loop bench. Both rows are met on the bias, the reference core and the divider, without the comparator and the timer, whose presence stops the DC solve. ``bias_start_dc`` cannot fail (finding 37). The loop bench takes its operating point from a settled 2 ms transient, and the plain operating point stands in ``signoff/pending`` with three recorded attempts.
    * - 27
      - A 1 ms power-up stopped the simulator at ff_hot as the qualifier's output began to flip near 3.0 V, and a trip run whose step could reach 5 us stopped at every corner.
      - serious
      - The qualifier and the starved flips mended.
-     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner, met. The trip bench with a 5 us step limit still stops at tt with the revised comparator.
+     - ``hold_mid`` and ``release_mid`` (bench ``pwrup_mid``) at every corner, met. The sign-off run of the second revision stops nowhere after the ready trigger's change, but one crossing's trip run still stops (``signoff/pending``).
    * - 28
      - With Rz shorted the phase margin was still 72.5 to 74.5 deg, so an Rz-shorted fault failed no row.
      - moderate
@@ -245,3 +245,43 @@ The second revision of the plan was reviewed against the specification before it
      - minor
      - That well stays on vdd. Its 18 fF moves ``vref`` by about 12 mV on the fall at ff_hot, well inside the 48 mV that C_T is below ``vref`` at 8 % of the delay.
      - ``late_fall_hold`` at every corner, and ``trip_slow``.
+
+Fifth review
+------------
+
+The C_T clamp was reviewed before it was built into the candidate circuits, by working concrete cases through it with hand analysis and short schematic runs without mismatch. The review also met a change that put the C_T comparator's wells on their tail, and that change was taken back (finding 35). The release delay with the clamp's leakage, a dip while C_T is part-charged, the empty sense at ss_cold and the step with the 0.2 pF filter held up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - With the C_T comparator's wells on their tail, emptying C_T still moves the tail by about 0.6 V, because it settles one source-gate drop above whichever of C_T and ``vref`` is higher. On a slow fall ``vref`` then dropped 11.7 mV at ff_hot and 10.5 mV at ss_cold, about the tap's hysteresis step, and the tap stood 0.5 mV above ``vref`` for about 1 us after reset asserted at ff_hot.
+     - moderate
+     - The wells stay on vdd, as finding 34 decided. The clamp alone brings the step to 8.7 mV at ff_hot.
+     - ``vref_step``, ``late_fall_hold`` and ``trip_slow`` at every corner.
+   * - 36
+     - The plan gave the clamp's level as about 1.5 V. It takes the 10 nA at 0.97 V at ff_hot, 1.18 V at tt and 1.34 V at ss_cold, and at ff_hot it already carries 0.38 nA at 0.8 V. Its leakage at ``vref`` is 5.4 pA at ff_hot, which moves the release by under 0.1 us.
+     - minor
+     - The plan gives the level at each corner.
+     - ``release_fast``, ``release_mid`` and ``release_slow`` at every corner.
+   * - 37
+     - ``bias_start_dc`` cannot fail. With the bias start-up's only path to ``pbias`` and its rail-rise kick removed, the ``op`` bench still found the bias running at 39.16 nA at tt, even from the stopped state, because the 1 Tohm shunt and the weak-inversion loop start it. ``ref_start_dc`` does tell a stopped bandgap (0.0005 nA without its injectors).
+     - moderate
+     - Show the bias start-up as a transient at a steady rail from a forced stopped state, and plant the missing start-up device as a fault that this bench catches. Not built yet.
+     - ``bias_start_dc`` on the new bench. Listed in ``signoff/pending`` as ``bias_start_dc_discrimination``.
+   * - 38
+     - ``xmirdy`` still runs in its linear region, with ``irdy`` 0.1 V below the rail, by the same mechanism as C_T. ``irdy`` follows a rail step by 192 mV, which puts about 3 to 4 fC on ``pgate``, about 1 mV on ``vref`` (hand estimate).
+     - minor
+     - None. A clamp cannot be used, because the ready trigger needs ``irdy`` to swing past its trip point.
+     - ``vref_step`` and ``step_no_reset`` at every corner.
+   * - 39
+     - For about 10 us after each discharge ``vref`` stays up to 10 mV low, about 48 mV at the rail, so a rail that settles just below the falling threshold sees almost all of the hysteresis eaten.
+     - minor
+     - As finding 35.
+     - ``trip_slow``.

@@ -69,13 +69,13 @@ Falling threshold low under mismatch
 Runt release after a short request
    A request shorter than the release path's reset could let ``rst_n`` rise again for a moment before C_T was emptied. The latched discharge now gates the output stage as well as the request.
 
-Release during a fall late in the delay (open)
-   The late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and ``rst_n`` still rises 3 us into the fall, 4 us before the comparator drops ``ok``. ``vref`` is coupled to the rail through the gate-to-well capacitance of the comparator's input pair, whose n-well sits on vdd, so it dips by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passes it. The same coupling moves ``vref`` by 41 mV on the 200 mV step. In the second revision the pair's well sits on its tail and the C_T comparator no longer kicks ``vref``, and the ``late_fall`` bench then holds ``rst_n`` low at every corner, but the revision is not yet in the design.
+Release during a fall late in the delay
+   The late fall at ff_hot starts the 1 V/us fall to 2.7 V 8 % of the delay before the release, and ``rst_n`` still rises 3 us into the fall, 4 us before the comparator drops ``ok``. ``vref`` is coupled to the rail through the gate-to-well capacitance of the comparator's input pair, whose n-well sits on vdd, so it dips by about a fifth of the rail's step, and C_T, close to ``vref`` by then, passes it. The same coupling moves ``vref`` by 41 mV on the 200 mV step. In the second revision the pair's well sits on its tail and the C_T comparator no longer kicks ``vref``, and the ``late_fall`` bench holds ``rst_n`` low at every corner.
 
 Second revision
 ---------------
 
-These failures were met while the second revision of every block was built. The revision is not yet in the design (Architecture, Second revision), and the last two entries below are why.
+These failures were met while the second revision of every block was built (Architecture, Second revision).
 
 Mismatch budget read from ten seeds
    Ten seeds put the falling threshold's groups at 5 to 25 mV. On 50 seeds the same groups gave up to twice as much (npn array 23.5 mV, amplifier load 23.0 mV, folding sinks 19.8 mV, bandgap mirrors 12.7 mV, divider 7.9 mV, comparator 7.8 mV), and they add up to the whole, 44.9 mV (``runs/mismatch_budget_first.txt``). The budget is now taken on 50 seeds by ``make mismatch_budget``.
@@ -101,17 +101,29 @@ Qualifier slow on a 1 ms ramp
 vref filter too large
    A 1 pF filter capacitor on ``vref`` held the step's excursion down, but ``vref`` recovers from a dip with the time constant R3 C, which added to the assertion time on the fall. The filter is 0.2 pF.
 
-Falling threshold pushed out of the window (open)
-   Rs of one unit instead of three quarters lowered the falling threshold by about 14 mV, and with the first reference core's spread one of the thirty fixed-seed samples fell to 2.796 V at ff_hot. One more unit in the top leg brought it back, but then two of the ten samples at ss_cold stopped on a time step too small at the falling crossing, and with the revised reference core as well two trip samples and the 1 ms power-up at ff_hot stopped the same way. The revised comparator's trip with a 5 us step limit also stops at tt. Until the revision runs to the end on every sample, the design keeps its first circuits.
+Falling threshold pushed out of the window
+   Rs of one unit instead of three quarters lowered the falling threshold by about 14 mV, and with the first reference core's spread one of the thirty fixed-seed samples fell to 2.796 V at ff_hot. With the revised reference core the sigma fell to about 20 mV, and 161 units in the top leg put the lowest falling threshold at 2.845 V (ff_hot) and the highest rising one at 2.998 V (ss_cold). With 160 units the rising threshold at ff_hot fell below the 2.93 V at which ``hold_between`` stops the rail, and that part released there.
 
 No DC operating point
-   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner, and that of the loop bench's circuit converges only at some corners, with Newton meeting a singular matrix inside the rppd and rhigh models. A shunt of 1 Tohm on every node made the solve converge at some corners and not others. Where the loop bench does converge at DC, its phase margin is about 7 deg lower than from the transient operating point, which is not yet explained. The loop bench keeps its operating point from a 400 us transient. With the first circuits the DC solve converges at every corner with the bias running and the bandgap stopped, so ``ref_start_dc`` stays in ``signoff/pending``.
+   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner. Its source stepping stops at a rail of about 1.14 V. The bias with the revised reference core alone converges, with the bandgap running, and so does the same circuit with the divider, but adding the comparator stops the source stepping at the same 1.14 V. The ``op`` bench therefore solves the bias, the reference core and the divider, with copies of the comparator's and the timer's bias diodes, and it finds both cores running at every corner. The loop bench's circuit needs the 1 Tohm shunt on every node to converge at DC, and still fails at ss_cold. Where it converged, its phase margin was about 7 degrees below the transient operating point's, because the shunt loads stage 1, whose resistance to ground is of the same order. The loop bench takes its operating point from a 2 ms transient without the shunt instead. After the 400 us transient it used before, ``nbias`` still stood 9 mV above its settled level, and the phase margin read about 2 degrees high.
+
+C_T at the rail coupling pgate
+   With the revised core the 200 mV step still moved ``vref`` by 13.5 mV at ff_hot, and the largest excursion came about 3 us after each edge rather than at it. Released, C_T charges to the rail and puts the copy ``xmiref`` in its linear region, where half of its gate capacitance ties ``pgate`` to C_T, so ``pgate`` followed the rail's edge by only 96 %. Driving the two timer copies from an ideal copy of ``pgate`` in a trial brought the step to about 7 mV, and driving ``xmiref`` alone that way gave the same, so ``irdy`` adds little. A follower clamp now stops C_T below the rail (Architecture, Changes found while building the second revision), which gave 8.7 mV at ff_hot. The C_T comparator's wells on its tail gave 5.6 mV, but emptying C_T then moved its tail by 0.6 V and ``vref`` by about 11 mV just as reset asserted, so they stay on vdd.
+
+Ready trigger flipping at the rail
+   The ready trigger's upper threshold lay 0.12 to 0.13 V below the rail at every corner (3.17 V on a 3.3 V rail at tt), because its feedback device held the pull-down's inner node near 1.9 V. ``irdy`` reaches that level only as ``xmirdy`` leaves saturation, so the trigger flipped over microseconds about 70 us into a 10 us power-up, and three runs of a sign-off run of the candidate circuits stopped there on a time step too small. A 0.3/200 um feedback device and a 160 nA pull-down moved the threshold to 2.50 V (tt), 2.15 V (ss_cold) and 2.85 V (ff_hot), 0.75 to 0.85 V below the rail, in a block bench with a 1 ms triangle on ``irdy``.
+
+Time step too small with the revised circuits
+   With the revised core, bias, comparator and timer, about one run in twenty stopped on a time step too small, at a slow edge in the comparator's third stage, at the comparator's flip on the falling ramp, and most often at the ready trigger about 70 us into a 10 us power-up. Each stop was repeatable, and almost any change to the circuit or the options moved it to another run. The comparator alone, with ideal bias and inputs, ran 144 ramps of 20 us to 2 ms with step limits of 0.5 and 5 us at the three corners and eight seeds without a stop. Other options were tried on the 33 trip runs of one candidate (``runs/attempts/second_revision.txt``). None of trapezoidal integration, a looser ``abstol``, the default ``trtol`` or a 0.1 Pohm shunt on every node helped. A 1 Tohm shunt on every node stopped none of the runs, but it raised every threshold by 11 to 21 mV through the divider's nodes, so it stays out of the sign-off options. The ready trigger's change (below) took the stops in the first 110 us of power-up from 2 of 90 runs to none, and the sign-off run that followed had no stop.
+
+Assertion slow at the slow crossing (open)
+   At ss MOS, 3.6 V and 0 C with worst-case passives, one of the crossings of the specification's ranges, the assertion on the 1 V/us fall took 10.57 us. The rhigh string needs about 7 us to carry the 0.9 V fall to the tap, and ``vref`` dips by 29 mV on the fall, which delays the crossing further. A lumped capacitor pair across the string in its ratio made it worse (11.9 us), because the string's inner nodes pulled the tap back up. A faster string costs supply current or matching, so the case stands in ``signoff/pending``.
 
 Simulation
 ----------
 
 Timestep too small at the timer's logic
-   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which only names the device with the largest truncation error. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so the logic nodes now carry an estimated 20 fF (5 fF inside the NAND stack) and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
+   Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which names only the first device that failed its convergence test as the solution wandered, not the cause. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so the logic nodes now carry an estimated 20 fF (5 fF inside the NAND stack) and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
 
 Loop operating point at zero current
-   The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench now takes its operating point from a 400 us transient from 0 V (ngspice's ``optran``). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.
+   The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench then took its operating point from a 400 us transient from 0 V (ngspice's ``optran``), now from a 2 ms one (No DC operating point, above). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.

@@ -32,49 +32,48 @@ Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from the `signoff run signoff/chrono_warden.toml` of `.ci/run` on a clean clone. The tt column is the typical corner (3.3 V, 27 C), and the corner column spans tt, ss_cold (ss, 3.0 V, 0 C, worst-case passives and bipolars) and ff_hot (ff, 3.6 V, 70 C, best-case passives and bipolars). Rows marked "no row" are printed by a bench and bound by no limit. The layout has not been drawn, so no figure comes from an extracted netlist, and the Verilog-A model has not been built.
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from `signoff run signoff/chrono_warden.toml` on the second revision of every block. The tt column is the typical corner (3.3 V, 27 C), and the corner column spans tt, ss_cold (ss, 3.0 V, 0 C, worst-case passives and bipolars) and ff_hot (ff, 3.6 V, 70 C, best-case passives and bipolars). Rows marked "no row" are printed by a bench and bound by no limit. The layout has not been drawn, so no figure comes from an extracted netlist, and the Verilog-A model has not been built.
 
 | Figure | Limit | tt | Corners (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|
-| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.899 V | 2.894 to 2.909 V | met |
-| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V |  | 2.804 to 2.968 V | met |
-| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V |  | 2.804 to 2.968 V | missed, stretch |
-| Rising threshold, 1 ms ramp (`trip.vrise`) |  | 2.970 V |  | no row |
-| Hysteresis at the rail (`hysteresis`) | 50 to 110 mV | 71 mV | 60 to 78 mV | met |
-| Release delay after the rising crossing (`release`) | 80 to 320 us | 142 us | 117 to 169 us | met |
-| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 219 us | 173 to 305 us | met |
-| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 146 us | 119 to 182 us | met |
-| Reference loop phase margin (`phase_margin`) | at least 55 deg | 79.3 deg | 77.7 to 82.1 deg | met |
-| Loop unity-gain frequency and gain margin (`loop`) |  | 8.6 kHz, 22.4 dB |  | no row |
-| Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −53 dB |  | no row |
-| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 | 0.972 to 0.976 | met |
-| vref excursion through the step (`vref_step`) | at most 10 mV | 41.2 mV | 40.8 to 42.2 mV | not met, pending |
-| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 8.1 us | 6.4 to 8.9 us | met |
+| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.880 V | 2.870 to 2.894 V | met |
+| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V |  | 2.845 to 2.929 V, sigma 19.7 to 21.8 mV | met |
+| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V |  | 2.845 to 2.929 V, 1 of 30 below | missed, stretch |
+| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V | 2.946 V | 2.907 to 2.998 V | met |
+| Hysteresis at the rail, 1 ms ramps (`hysteresis`) | 50 to 110 mV | 65 mV | 62 to 68 mV | met |
+| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 55.5 mV | 54.4 to 56.6 mV | met |
+| Release delay after the rising crossing (`release`) | 80 to 320 us | 135 us | 114 to 158 us | met |
+| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 220 us | 189 to 275 us | met |
+| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 138 us | 115 to 176 us | met |
+| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 135 us | 114 to 158 us | met |
+| Reference loop phase margin (`phase_margin`) | at least 55 deg | 70.1 deg | 64.8 to 72.7 deg | met |
+| Loop unity-gain frequency and gain margin (`loop`) |  | 8.2 kHz, 21.3 dB |  | no row |
+| Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −47 dB |  | no row |
+| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 | 0.972 to 0.977 | met |
+| vref excursion through the step (`vref_step`) | at most 10 mV | 8.8 mV | 8.7 to 9.0 mV | met |
+| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 us | 5.4 to 7.4 us | met |
 | Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | 3.4e-6 | up to 4.0e-6 | met |
-| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | 3.4e-9 | up to 1.3e-6 | met |
-| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | 5.2e-6 | up to 5.4e-6 | met |
-| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 126 us | 126 to 148 us | met |
+| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | 8.1e-4 | up to 8.1e-4 | met |
+| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | 6.6e-8 | up to 4.8e-6 | met |
+| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | 8.7e-4 | up to 1.0e-3 | met |
+| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | 9.0e-4 | up to 1.0e-3 | met |
+| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 136 us | 115 to 158 us | met |
 | Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
-| Bandgap branch current after 10 us and 10 ms power-up (`ref_start_*`) | at least 10 nA | 131 nA | 120 to 143 nA | met |
-| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V |  | 2.868 to 3.047 V, 9 of 30 above | not met, pending |
-| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 48.8 mV | 48.8 and 51.6 mV, no figure at ff_hot (time step too small) | not met, pending |
-| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | 0.0013 | 0.0011 to 1.0 (ff_hot) | not met, pending |
-| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | 1.1e-6 | up to 1.1e-6 | met |
-| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 142 us | 131 to 166 us | met |
-| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
-| Bandgap branch current at a DC operating point (`ref_start_dc`) | at least 10 nA | 0.0004 nA | up to 0.017 nA | not met, pending |
-| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.03 uA |  | met |
-| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA |  | 1.26 uA | met, stretch |
-| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 0.8 deg (78.5 against 79.3) |  | met |
-| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 17.7 % (10.2 against 8.6 kHz) |  | met |
-| Hand-predicted p1, p2 and zero (`handcalc`) |  | 0.0018 Hz, 100 kHz, 115 kHz (left half-plane) |  | no row |
+| Bandgap branch current after 10 us and 10 ms power-up (`ref_start_*`) | at least 10 nA | 131 nA | 120 to 144 nA | met |
+| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 nA | 32 to 50 nA | met, but the bench cannot tell a missing start-up (pending) |
+| Bandgap branch current at a DC operating point (`ref_start_dc`) | at least 10 nA | 131 nA | 121 to 144 nA | met |
+| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.22 uA |  | met |
+| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA |  | 1.52 uA | met, stretch |
+| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 2.0 deg (68.1 against 70.1) |  | met |
+| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 19.9 % (9.9 against 8.2 kHz) |  | met |
+| Hand-predicted p1, p2 and zero (`handcalc`) |  | 0.0012 Hz, 129 kHz, 59 kHz (left half-plane) |  | no row |
 | Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
 
-The planted fault `tests/faults/rz_body_on_vss.patch` ties the nulling resistor's body to vss, which moves `vref` by about 100 mV through the step and fails `step_no_reset` at every corner, and the sign-off run's faults check catches it.
+Four rows pass with less than a tenth of their window to spare, and the mismatch budget sits at its aim. The highest rising threshold of the thirty seeds is 2.998 V at ss_cold, while at ff_hot the rising threshold without mismatch is 2.933 V, 3 mV above the 2.93 V at which `hold_between` stops the rail. The corners spread the thresholds over about 24 mV and the seeds over about plus and minus 45 mV, which fills that 70 mV window. The slow hysteresis is 54.4 mV at ff_hot against 50 mV, `vref_step` is 9.0 mV at ss_cold against 10 mV, and the falling threshold's sigma on 50 seeds is at the 20 mV that the plan aims at.
 
-The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up hold `rst_n` below a millionth of the rail at every corner. The crossings have not been run yet. The falling threshold's mismatch budget of the schematic on 50 seeds at tt (`make mismatch_budget`, `runs/mismatch_budget_first.txt`) gives a sigma of 44.9 mV for the whole, against 23.5 mV for the npn array alone, 23.0 mV for the amplifier's load mirror, 19.8 mV for its folding sinks, 14.1 mV for its input pair, 12.7 mV for the bandgap mirrors, 7.9 mV for the divider and 7.8 mV for the comparator. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the sign-off run of the first circuits.
+The planted fault `tests/faults/rz_body_on_vss.patch` ties the nulling resistor's body to vss, which moves `vref` by 166 to 182 mV through the step and fails `step_no_reset` at every corner, and the sign-off run's faults check catches it.
 
-A second revision of every block, which answers the review of the first circuits (`doc/design_review.rst`), has been built and run but is not yet in the design, because some of its runs stop on a time step too small. It is described in `doc/architecture.rst` (Second revision), and the rows it is for stand in `signoff/pending`.
+The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up (`runs/dwell.txt`) hold `rst_n` below a hundred-thousandth of the rail at every corner. The crossings of the specification's ranges (`runs/crossings.txt`, second revision) meet every row of their benches except three cases, which stand in `signoff/pending`: the assertion takes 10.57 us at ss MOS, 3.6 V and 0 C with worst-case passives, the trip run at ss MOS with best-case passives stops on a time step too small, and the DC solve of the `op` bench fails at two of the four crossings. The falling threshold's mismatch budget on 50 seeds at tt (`make mismatch_budget`) is in `runs/mismatch_budget.txt`, against `runs/mismatch_budget_first.txt` for the first circuit. The whole gives a sigma of 20.0 mV (44.9 mV for the first circuit), against 10.2 mV for the npn array alone, 7.0 mV for the bandgap mirrors, 6.8 mV for the amplifier's load mirror, 6.2 mV for the divider, 6.1 mV for the amplifier's input pair, 5.9 mV for its folding sinks, 4.7 mV for the comparator and 1.7 mV for the bandgap resistors. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the sign-off run of the second revision.
 
 ## Sign-off
 
