@@ -20,10 +20,11 @@ vsupply source 0 dc {vdd} ac 0
 rsource source vdd 10
 
 .control
-* A plain DC solve of this circuit fails at ss_cold (Failures, No DC operating point), so the
-* operating point is taken from a 2 ms transient from 0 V. After 400 us nbias still stood 9 mV
-* above its DC level and the phase margin came out 6 to 7 deg high. At tt the 2 ms transient
-* agrees with the plain DC solve to within 0.1 mV on every node of the reference.
+* A plain DC solve of this circuit fails at every corner. With 1 Tohm on every node it fails at
+* ss_cold, and the shunt loads stage 1 and takes about 7 deg off the phase margin (Failures, No DC
+* operating point). The operating point is therefore taken from a 2 ms transient from 0 V. After
+* 400 us nbias still stood 9 mV above its settled level and the margin read 2 deg low at tt. At tt
+* the 2 ms transient agrees with the shunted DC solve to within 0.1 mV on every node of the reference.
 optran 0 0 0 0.5u 2m 0
 set wr_singlescale
 set wr_vecnames

@@ -95,8 +95,8 @@ xcmpc cmpmirror iref cmptail vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p p
 xcmpr cmpout vref cmptail vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16 um2 pair for offset well under C_T swing
 xcmpd cmpmirror cmpmirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
 xcmpo cmpout cmpmirror vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
-* Once released, C_T charges to the rail and the C_T side of the pair is off. Without a path
-* for the vref side's current, cmpout and cmptail then rose to the rail, and emptying C_T swept
+* Once released, C_T charges well above vref and the C_T side of the pair is off. Without a path
+* for the vref side's current, cmpout and cmptail rose to the rail, and emptying C_T then swept
 * cmptail down by 1.6 V and pulled vref down by up to 100 mV through the vref device's channel.
 * This long diode holds cmpout near 0.7 V, so cmptail stays one source-gate drop above vref.
 xcmpclamp cmpout cmpout vss vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.25 V above the gain stage's trip at 5 nA

@@ -105,7 +105,7 @@ Falling threshold pushed out of the window
    Rs of one unit instead of three quarters lowered the falling threshold by about 14 mV, and with the first reference core's spread one of the thirty fixed-seed samples fell to 2.796 V at ff_hot. With the revised reference core the sigma fell to about 20 mV, and 161 units in the top leg put the lowest falling threshold at 2.845 V (ff_hot) and the highest rising one at 2.998 V (ss_cold). With 160 units the rising threshold at ff_hot fell below the 2.93 V at which ``hold_between`` stops the rail, and that part released there.
 
 No DC operating point
-   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner. Its source stepping stops at a rail of about 1.14 V. The bias with the revised reference core alone converges, with the bandgap running, and so does the same circuit with the divider, but adding the comparator stops the source stepping at the same 1.14 V. The ``op`` bench therefore solves the bias, the reference core and the divider, with copies of the comparator's and the timer's bias diodes, and it finds both cores running at every corner. The loop bench's circuit needs the 1 Tohm shunt on every node to converge at DC, and still fails at ss_cold. Where it converged, its phase margin was about 7 degrees below the transient operating point's, because the shunt loads stage 1, whose resistance to ground is of the same order. The loop bench takes its operating point from a 2 ms transient without the shunt instead. After the 400 us transient it used before, ``nbias`` still stood 9 mV above its settled level, and the phase margin read about 2 degrees high.
+   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner. Its source stepping stops at a rail of about 1.14 V. The bias with the revised reference core alone converges, with the bandgap running, and so does the same circuit with the divider, but adding the comparator stops the source stepping at the same 1.14 V. The ``op`` bench therefore solves the bias, the reference core and the divider, with copies of the comparator's and the timer's bias diodes, and it finds both cores running at every corner. The loop bench's circuit needs the 1 Tohm shunt on every node to converge at DC, and still fails at ss_cold. Where it converged, its phase margin was about 7 degrees below the transient operating point's, because the shunt loads stage 1, whose resistance to ground is of the same order. The loop bench takes its operating point from a 2 ms transient without the shunt instead. After the 400 us transient it used before, ``nbias`` still stood 9 mV above its settled level, and the phase margin read 2 degrees low at tt and within half a degree of the settled figure at the other two corners.
 
 C_T at the rail coupling pgate
    With the revised core the 200 mV step still moved ``vref`` by 13.5 mV at ff_hot, and the largest excursion came about 3 us after each edge rather than at it. Released, C_T charges to the rail and puts the copy ``xmiref`` in its linear region, where half of its gate capacitance ties ``pgate`` to C_T, so ``pgate`` followed the rail's edge by only 96 %. Driving the two timer copies from an ideal copy of ``pgate`` in a trial brought the step to about 7 mV, and driving ``xmiref`` alone that way gave the same, so ``irdy`` adds little. A follower clamp now stops C_T below the rail (Architecture, Changes found while building the second revision), which gave 8.7 mV at ff_hot. The C_T comparator's wells on its tail gave 5.6 mV, but emptying C_T then moved its tail by 0.6 V and ``vref`` by about 11 mV just as reset asserted, so they stay on vdd.
