@@ -13,7 +13,7 @@ xmirdy irdy pgate vdd vdd sg13_hv_pmos w=0.5u l=270u ng=1 as=0.17p ad=0.17p ps=1
 
 * core
 * R1 and R2 are set for the flattest vref over 0 to 70 C at tt (0.79 and 8.0 Mohm).
-xq va q2 vss npn_array
+xq va q2 vss npn_array $ 64 and 512 separate units, N = 8, for the matching of a large count
 xr1 vb q2 vss rppd w=0.5u l=1546u b=0 $ 0.79 Mohm, sets the PTAT current with N = 8
 xr2a va vss vss rppd w=0.5u l=15754u b=0 $ 8.0 Mohm, CTAT current on va
 xr2b vb vss vss rppd w=0.5u l=15754u b=0 $ 8.0 Mohm, CTAT current on vb
