@@ -59,9 +59,9 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | 9.0e-4 | up to 1.0e-3 | met |
 | Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 136 us | 115 to 158 us | met |
 | Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
-| Bandgap branch current after 10 us and 10 ms power-up (`ref_start_*`) | at least 10 nA | 131 nA | 120 to 144 nA | met |
+| Bandgap branch current after 10 us and 10 ms power-up, through its copy (`ref_start_*`) | at least 10 nA | 149 nA | 139 to 159 nA | met |
 | Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 nA | 32 to 50 nA | met, but the bench cannot tell a missing start-up (pending) |
-| Bandgap branch current at a DC operating point (`ref_start_dc`) | at least 10 nA | 131 nA | 121 to 144 nA | met |
+| Bandgap branch current at a DC operating point, through its copy (`ref_start_dc`) | at least 10 nA | 149 nA | 140 to 159 nA | met |
 | Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.22 uA |  | met |
 | Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA |  | 1.52 uA | met, stretch |
 | Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 2.0 deg (68.1 against 70.1) |  | met |
@@ -70,6 +70,8 @@ Every figure below comes from the schematic (transistor level, with junction are
 | Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
 
 Four rows pass with less than a tenth of their window to spare, and the mismatch budget sits at its aim. The highest rising threshold of the thirty seeds is 2.998 V at ss_cold, while at ff_hot the rising threshold without mismatch is 2.933 V, 3 mV above the 2.93 V at which `hold_between` stops the rail. The corners spread the thresholds over about 24 mV and the seeds over about plus and minus 45 mV, which fills that 70 mV window. The slow hysteresis is 54.4 mV at ff_hot against 50 mV, `vref_step` is 9.0 mV at ss_cold against 10 mV, and the falling threshold's sigma on 50 seeds is at the 20 mV that the plan aims at.
+
+The benches read the bandgap branch current through its copy `iref`, as the current that the timer or the `op` bench's copy of the timer's clamp takes from it, times the drawn ratio of the branch to the copy. The branch's own devices lie inside the reference core and keep no names once it is extracted. The 0.5 um wide copy carries more than its drawn share, so this reading lies 11 to 16 % above the current in R3 (131 nA at tt, 120 to 144 nA over the corners).
 
 The planted fault `tests/faults/rz_body_on_vss.patch` ties the nulling resistor's body to vss, which moves `vref` by 166 to 182 mV through the step and fails `step_no_reset` at every corner, and the sign-off run's faults check catches it.
 
