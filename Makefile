@@ -1,8 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test check signoff characterise npn divider recorded dwell crossings mismatch_budget clean
+.PHONY: test check signoff characterise npn divider rules recorded dwell crossings mismatch_budget clean
 
 test: check signoff
 
@@ -23,6 +25,10 @@ npn:
 
 divider:
 	$(PYTHON) circuit/divider.py
+
+# LU.b and the wide-line spacing rules on the drawn reference core
+rules:
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/refcore.gds --top refcore
 
 # Longer cases, outside CI; their tables are committed, failures too
 recorded: dwell crossings

@@ -79,6 +79,30 @@ The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells 
 
 The project is signed off by `signoff`, a tool that must be installed on the machine (`signoff help`). It runs the benches of `signoff/chrono_warden.toml` at every corner and holds each figure to the specification's limits, which are copied unchanged into `signoff/chrono_warden.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on the items of `signoff/pending`, which lists every row, cell and fault that is not met or not built yet, each with its reason.
 
+## Layout rules
+
+The reference core's layout is held to two of the kit's rules by `layout/rules.py` as well as by the kit's own deck, since the specification reads them more strictly than the deck does. `make rules` runs it on `build/layout/refcore.gds`, with the Python of the EDA tools (`PYTHON_EXE`, or `/opt/eda/bin/python3` when it is unset), which has KLayout's `klayout` module.
+
+| Rule | Layers | Limit |
+|---|---|---|
+| LU.b | N+ Activ outside NWell and PWell:block | Every part within 20 um (Euclidean) of a substrate tie, p+ Activ outside both |
+| M1.e | Metal1 | At least 0.22 um beside lines wider than 0.3 um, over a run above 1 um |
+| M2.e to M5.e | Metal2 to Metal5 | At least 0.24 um beside lines wider than 0.39 um, over a run above 1 um |
+| M1.f to M5.f | Metal1 to Metal5 | At least 0.6 um beside lines wider than 10 um, over a run above 10 um |
+| TM2.bR | TopMetal2 | At least 5 um beside lines wider than 5 um, over a run above 50 um |
+
+The kit's deck passes a whole N+ shape that touches the reach of a tie, while here every part of it must lie within reach. The run is the length of the stretch where the space is below the limit, and it continues across a jog in either line. The kit's deck splits the run at each jog and misses the space inside the slot of a single line, and it checks TM2.bR only as a recommended rule.
+
+The script prints one line for each rule with its violations and their places, then these figures.
+
+| Figure | Meaning |
+|---|---|
+| `lu_b_violations` | N+ areas with a part farther than 20 um from every tie |
+| `lu_b_worst_um` | Largest distance of any N+ point from its nearest tie |
+| `wide_space_violations` | Stretches beside wide lines narrower than their limit, over all the spacing rules |
+
+It exits with 0 when both rules are met and 1 when either is broken. It exits with 2 when the file is missing or unreadable, has no such top cell, or has no Activ or no metal to judge.
+
 ## Set-up and use
 
 On a fresh machine with the kit, ngspice and `signoff` installed, the main job (the macro's characterisation at every corner, the recorded long cases and the datasheet curves) is run by:
@@ -104,6 +128,7 @@ python3 -m pip install numpy pytest && make test
 | `make mismatch_budget` | The falling threshold's sigma on 50 fixed seeds at tt, for the whole and for each group of devices alone, written to `runs/mismatch_budget.txt` |
 | `make characterise` | `make signoff` and `make recorded`, then the datasheet curves in `doc/figures/` |
 | `make npn`, `make divider` | Regenerate the npn array and the divider string from their scripts |
+| `make rules` | LU.b and the wide-line spacing rules on the drawn reference core (see Layout rules) |
 
 ## Layout of the repository
 
@@ -113,7 +138,8 @@ python3 -m pip install numpy pytest && make test
 | `benches/` | ngspice decks, their measurement code (`measure.py`) and the hand calculation of the loop (`handcalc.py`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `runs/` | The configurations and results of the recorded long cases and of the mismatch budget |
-| `tests/` | Tests of the measurement and budget code, and the planted faults in `tests/faults/` |
+| `layout/` | The script that measures LU.b and the wide-line spacing rules on a drawn layout |
+| `tests/` | Tests of the measurement, budget and layout rule code, the planted faults in `tests/faults/` and the unreadable layout in `tests/cases/` |
 | `tools/` | The scripts of the recorded cases, the mismatch budget and the datasheet curves |
 | `doc/` | Architecture, design review, design failures and the datasheet curves |
 
