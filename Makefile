@@ -1,15 +1,21 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test check signoff characterise npn divider recorded dwell crossings mismatch_budget clean
+.PHONY: test check signoff layout characterise npn divider recorded dwell crossings mismatch_budget clean
 
 test: check signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: build/layout/refcore.gds
+
+build/layout/refcore.gds doc/figures/refcore_layout.png &: layout/refcore.py
+	$(KLAYOUT_PYTHON) layout/refcore.py
+
+signoff: layout
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
 		signoff run $$configuration || exit 1; \

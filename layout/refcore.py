@@ -42,11 +42,57 @@ CAPACITORS = {
     "kick": (10.0, "vdd", "kick"),
 }
 
+# nmos on nbias from the bottom up, sources on vss: name, width, length, drain
+NBIAS_STACK = [("boost_bleed", 0.78, 200, "boost_gate"), ("tail_copy", 0.63, 200, "tail_bias"),
+               ("sink_plus", 2.65, 400, "fold_plus"), ("sink_minus", 2.65, 400, "fold_minus"),
+               ("sink_minus", 2.65, 400, "fold_minus"), ("sink_plus", 2.65, 400, "fold_plus"),
+               ("start_sink", 0.78, 400, "start"), ("sink_diode", 1.44, 200, "nbias"),
+               ("sink_out", 6.1, 200, "ampout")]
+NBIAS_GATE_X = 202
+
+# pmos from the bottom up, sources on vdd: name, width, length, gate, drain, x of the gate contact;
+# None is a band of well ties
+PMOS_STACK = [("bias", 2, 80, "ib", "ib", 44), ("feed_sink", 1.26, 80, "ib", "nbias", 44),
+              ("feed_cascode", 0.42, 80, "ib", "ncascode", 44),
+              ("start_diode", 0.5, 100, "start", "start", 54), ("start_inject", 0.5, 100, "start", "va", 54),
+              ("start_sense", 0.4, 100, "pgate", "start", 137),
+              ("load_mirror", 1.25, 100, "mirror", "mirror", 52), ("load_stage1", 1.25, 100, "mirror", "stage1", 52),
+              ("load_stage1", 1.25, 100, "mirror", "stage1", 52), ("load_mirror", 1.25, 100, "mirror", "mirror", 52),
+              None,
+              ("ma", 1.5, 112.5, "pgate", "va", 137), ("mb", 1.5, 112.5, "pgate", "vb", 137),
+              ("mc", 1.5, 112.5, "pgate", "vref", 137), ("miref", 0.5, 270, "pgate", "iref", 137),
+              ("mirdy", 0.5, 270, "pgate", "irdy", 137), ("mc", 1.5, 112.5, "pgate", "vref", 137),
+              ("mb", 1.5, 112.5, "pgate", "vb", 137), ("ma", 1.5, 112.5, "pgate", "va", 137)]
+
+# short pmos on vdd: name, width, length, gate, drain, x of the gate contact, x of the channel's centre
+SMALL_PMOS = [("second", 15, 2, "stage1", "ampout", 2.3, 2.3), ("tail", 2.5, 10, "tail_bias", "tail", 4, 6.3),
+              ("tail_diode", 0.5, 10, "tail_bias", "tail_bias", 4, 6.3)]
+
+# short nmos: name, width, length, source, gate, drain, x of the gate contact
+SMALL_NMOS = [("msense", 2, 1, "vss", "vref", "kick", 1.84), ("boost", 1, 1, "nbias", "boost_gate", "vdd", 3.5),
+              ("boost_replica", 1, 1, "boost_level", "boost_gate", "boost_gate", 3.5),
+              ("cascode_diode", 2, 4, "foot", "ncascode", "ncascode", 6),
+              ("cascode_plus", 2, 4, "fold_plus", "ncascode", "stage1", 6),
+              ("cascode_minus", 2, 4, "fold_minus", "ncascode", "mirror", 6),
+              ("foot", 1, 10, "vss", "foot", "foot", 9), ("minj", 0.5, 20, "va", "kick", "vdd", 14),
+              ("boost_level", 0.78, 40, "vss", "boost_level", "boost_level", 24)]
+
+# input pair: eight units of 10 x 20 um a device, in four columns with a band of well ties across
+INPUT_UNIT = (10, 20)
+INPUT_COLUMNS = ("abba", "baab", "baab", "abba")
+INPUT_DEVICES = {"a": ("vb", "fold_plus", 9), "b": ("va", "fold_minus", 15)}
+
+NETS = ["vss", "vdd", "ib", "ampout", "pgate", "vref", "iref", "irdy", "nbias", "va", "vb", "q2", "kick", "start",
+        "ncascode", "foot", "tail_bias", "tail", "boost_gate", "boost_level", "fold_plus", "fold_minus", "stage1",
+        "mirror", "compensation"]
+PORTS = ["vdd", "vss", "ib", "ampout", "pgate", "vref", "iref", "irdy"]
+
 STRIP_GAP = 1.3
+TAP_CLEARANCE = 1.7
 BUS_PITCH = 0.8
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -118,7 +164,7 @@ class Canvas:
                 if net != other_net and box.enlarged(0.21, 0.21).overlaps(other):
                     clashes.append("Metal4 of %s at %s and %s at %s" % (net, box, other_net, other))
         if clashes:
-            print("\n".join(clashes)); self.clashes = clashes
+            raise SystemExit("\n".join(clashes))
 
 
 class Strip:
@@ -155,12 +201,13 @@ def draw_stack(c, kind, strips, x0, y0, pins_at, body="vdd"):
     placed, taps, y = [], [y0 + 0.8], y0 + 3.5
     for strip in strips:
         if strip is None:
-            taps.append(y - STRIP_GAP + 1.7)
-            y += 2.0 + 1.7 + 1.7 - STRIP_GAP
+            tap = y - STRIP_GAP + TAP_CLEARANCE
+            taps.append(tap)
+            y = round(tap + 2.0 + TAP_CLEARANCE, 3)
             continue
         placed.append((strip, draw_strip(c, kind, strip, y)))
         y = round(y + strip.width + STRIP_GAP, 3)
-    top_tap = y - STRIP_GAP + 1.7
+    top_tap = y - STRIP_GAP + TAP_CLEARANCE
     taps.append(top_tap)
     top = top_tap + 1.8
     start = min(p["start"] for _, p in placed)
@@ -383,65 +430,37 @@ def route(c, pins, channel_y, order):
 
 
 def nbias_strips(x):
-    gate = x + 202
-    strips = [("boost_bleed", 0.78, 200, "boost_gate"), ("tail_copy", 0.63, 200, "tail_bias"),
-              ("sink_plus", 2.65, 400, "fold_plus"), ("sink_minus", 2.65, 400, "fold_minus"),
-              ("sink_minus", 2.65, 400, "fold_minus"), ("sink_plus", 2.65, 400, "fold_plus"),
-              ("start_sink", 0.78, 400, "start"), ("sink_diode", 1.44, 200, "nbias"), ("sink_out", 6.1, 200, "ampout")]
-    return [Strip(name, w, l, "vss", "nbias", drain, gate) for name, w, l, drain in strips]
+    return [Strip(name, w, l, "vss", "nbias", drain, x + NBIAS_GATE_X) for name, w, l, drain in NBIAS_STACK]
 
 
 def pmos_strips(x):
-    rows = [("bias", 2, 80, "ib", "ib", 44), ("feed_sink", 1.26, 80, "ib", "nbias", 44),
-            ("feed_cascode", 0.42, 80, "ib", "ncascode", 44),
-            ("start_diode", 0.5, 100, "start", "start", 54), ("start_inject", 0.5, 100, "start", "va", 54),
-            ("start_sense", 0.4, 100, "pgate", "start", 137),
-            ("load_mirror", 1.25, 100, "mirror", "mirror", 52), ("load_stage1", 1.25, 100, "mirror", "stage1", 52),
-            ("load_stage1", 1.25, 100, "mirror", "stage1", 52), ("load_mirror", 1.25, 100, "mirror", "mirror", 52),
-            None, ("ma", 1.5, 112.5, "pgate", "va", 137), ("mb", 1.5, 112.5, "pgate", "vb", 137),
-            ("mc", 1.5, 112.5, "pgate", "vref", 137), ("miref", 0.5, 270, "pgate", "iref", 137),
-            ("mirdy", 0.5, 270, "pgate", "irdy", 137), ("mc", 1.5, 112.5, "pgate", "vref", 137),
-            ("mb", 1.5, 112.5, "pgate", "vb", 137), ("ma", 1.5, 112.5, "pgate", "va", 137)]
-    return [row and Strip(row[0], row[1], row[2], "vdd", row[3], row[4], x + row[5]) for row in rows]
+    return [row and Strip(row[0], row[1], row[2], "vdd", row[3], row[4], x + row[5]) for row in PMOS_STACK]
 
 
 def small_pmos_strips(x):
-    rows = [("second", 15, 2, "stage1", "ampout", 2.3, 2.3), ("tail", 2.5, 10, "tail_bias", "tail", 4, 6.3),
-            ("tail_diode", 0.5, 10, "tail_bias", "tail_bias", 4, 6.3)]
-    return [Strip(n, w, l, "vdd", g, d, x + gx, x + cx) for n, w, l, g, d, gx, cx in rows]
-
-
-def input_strips(x, pattern):
-    devices = {"a": ("vb", "fold_plus", x + 9), "b": ("va", "fold_minus", x + 15)}
-    strips = [Strip("input_" + k, 10, 20, "tail", devices[k][0], devices[k][1], devices[k][2], x + 12) for k in pattern]
-    return strips[:2] + [None] + strips[2:]
+    return [Strip(n, w, l, "vdd", g, d, x + gx, x + cx) for n, w, l, g, d, gx, cx in SMALL_PMOS]
 
 
 def small_nmos_strips(x):
-    rows = [("msense", 2, 1, "vss", "vref", "kick", 1.84), ("boost", 1, 1, "nbias", "boost_gate", "vdd", 3.5),
-            ("boost_replica", 1, 1, "boost_level", "boost_gate", "boost_gate", 3.5),
-            ("cascode_diode", 2, 4, "foot", "ncascode", "ncascode", 6),
-            ("cascode_plus", 2, 4, "fold_plus", "ncascode", "stage1", 6),
-            ("cascode_minus", 2, 4, "fold_minus", "ncascode", "mirror", 6),
-            ("foot", 1, 10, "vss", "foot", "foot", 9), ("minj", 0.5, 20, "va", "kick", "vdd", 14),
-            ("boost_level", 0.78, 40, "vss", "boost_level", "boost_level", 24)]
-    return [Strip(n, w, l, s, g, d, x + gx) for n, w, l, s, g, d, gx in rows]
+    return [Strip(n, w, l, s, g, d, x + gx) for n, w, l, s, g, d, gx in SMALL_NMOS]
 
 
-NETS = ["vss", "vdd", "ib", "ampout", "pgate", "vref", "iref", "irdy", "nbias", "va", "vb", "q2", "kick", "start",
-        "ncascode", "foot", "tail_bias", "tail", "boost_gate", "boost_level", "fold_plus", "fold_minus", "stage1",
-        "mirror", "compensation"]
-PORTS = ["vdd", "vss", "ib", "ampout", "pgate", "vref", "iref", "irdy"]
+def input_strips(x, pattern):
+    width, length = INPUT_UNIT
+    strips = [Strip("input_" + k, width, length, "tail", INPUT_DEVICES[k][0], INPUT_DEVICES[k][1],
+                    x + INPUT_DEVICES[k][2], x + 12) for k in pattern]
+    return strips[:2] + [None] + strips[2:]
 
 
-def build(offsets):
+def build():
     c = Canvas("refcore")
     blocks = {}
     blocks["nbias"] = draw_stack(c, "n", nbias_strips(1.0), 1.0, 0, "top", body="vss")
     row2 = round(blocks["nbias"]["box"][3] + 2, 2)
     blocks["resistors"] = draw_resistors(c, 3, row2)
     blocks["npn"] = draw_npn(c, blocks["resistors"]["box"][2] + 4, row2, {"q1": "va", "q2": "q2", "vss": "vss"})
-    x, y = offsets["caps"], blocks["resistors"]["box"][3] + 1
+    # small capacitors above the resistors
+    x, y = 6, blocks["resistors"]["box"][3] + 1
     taken = [(p[0], p[1]) for b in blocks.values() for p in b["pins"]]
     for name in ("boost_kick", "filter", "kick"):
         side, top_net, bottom_net = CAPACITORS[name]
@@ -450,23 +469,24 @@ def build(offsets):
                   for pin_net, pin_x in ((bottom_net, x + 0.9), (top_net, x + 1.9 + side + 2.5))):
             x = round(x + 0.1, 3)
         blocks[name] = draw_capacitor(c, x, y, side, top_net, bottom_net)
-        x = blocks[name]["box"][2] + offsets["cap_gap"]
+        x = blocks[name]["box"][2] + 2
     channel = round(max(b["box"][3] for b in blocks.values()) + 1, 2)
+    # pmos and the input pair above the channel
     row3 = channel + 1.6 + len(NETS) * BUS_PITCH
     blocks["pmos"] = draw_stack(c, "p", pmos_strips(1.0), 1.0, row3, "bottom")
-    x = blocks["pmos"]["box"][2] + offsets["input"]
-    for k, pattern in enumerate(("abba", "baab", "baab", "abba")):
+    x = blocks["pmos"]["box"][2] + 2.5
+    for k, pattern in enumerate(INPUT_COLUMNS):
         blocks["input_%d" % k] = draw_stack(c, "p", input_strips(x + 1, pattern), x + 1, row3, "bottom", body="tail")
         x = blocks["input_%d" % k]["box"][2]
+    # top row, whose drops pass the pmos stack where it has no buses
     row4 = round(max(b["box"][3] for b in blocks.values()) + 2, 2)
-    x = offsets["miller"]
     side, top_net, bottom_net = CAPACITORS["miller"]
-    blocks["miller"] = draw_capacitor(c, x, row4, side, top_net, bottom_net)
-    x = blocks["miller"]["box"][2] + offsets["small_nmos"]
+    blocks["miller"] = draw_capacitor(c, 57, row4, side, top_net, bottom_net)
+    x = blocks["miller"]["box"][2] + 2
     blocks["small_nmos"] = draw_stack(c, "n", small_nmos_strips(x + 6), x + 6, row4, "bottom", body="vss")
-    x = blocks["small_nmos"]["box"][2] + offsets["small_pmos"]
+    x = blocks["small_nmos"]["box"][2] + 2
     blocks["small_pmos"] = draw_stack(c, "p", small_pmos_strips(x + 1), x + 1, row4, "bottom")
-    x = blocks["small_pmos"]["box"][2] + offsets["rz"]
+    x = blocks["small_pmos"]["box"][2] + 2
     blocks["rz"] = draw_rz(c, x, row4, ("stage1", "compensation"))
     pins = [pin for block in blocks.values() for pin in block["pins"]]
     trunks = route(c, pins, channel, NETS)
@@ -476,18 +496,26 @@ def build(offsets):
     return c, blocks
 
 
-OFFSETS = {"caps": 6, "cap_gap": 2, "input": 2.5, "rz": 2, "miller": 57, "small_nmos": 2, "small_pmos": 2}
+def draw_figure():
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(str(GDS))
+    view.load_layer_props(KLAYOUT_TECH + "/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    FIGURE.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(FIGURE), 900, 720)
 
 
 def main():
-    c, blocks = build(OFFSETS)
+    c, blocks = build()
     box = c.top.dbbox()
     print("refcore %.1f x %.1f um, %.0f um2" % (box.width(), box.height(), box.width() * box.height()))
-    for name, block in blocks.items():
-        b = block["box"]
-        print("  %-12s %7.1f %7.1f %7.1f %7.1f" % (name, *b))
     GDS.parent.mkdir(parents=True, exist_ok=True)
     c.layout.write(str(GDS))
+    draw_figure()
 
 
 if __name__ == "__main__":

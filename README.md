@@ -32,7 +32,7 @@ Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from `signoff run signoff/chrono_warden.toml` on the second revision of every block. The tt column is the typical corner (3.3 V, 27 C), and the corner column spans tt, ss_cold (ss, 3.0 V, 0 C, worst-case passives and bipolars) and ff_hot (ff, 3.6 V, 70 C, best-case passives and bipolars). Rows marked "no row" are printed by a bench and bound by no limit. The layout has not been drawn, so no figure comes from an extracted netlist, and the Verilog-A model has not been built.
+Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from `signoff run signoff/chrono_warden.toml` on the second revision of every block. The tt column is the typical corner (3.3 V, 27 C), and the corner column spans tt, ss_cold (ss, 3.0 V, 0 C, worst-case passives and bipolars) and ff_hot (ff, 3.6 V, 70 C, best-case passives and bipolars). Rows marked "no row" are printed by a bench and bound by no limit. The reference core is drawn (`doc/layout.rst`), but the macro's rows still run on its schematic with estimated wire loads, so no figure in this table comes from an extracted netlist, and the Verilog-A model has not been built.
 
 | Figure | Limit | tt | Corners (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|
@@ -98,7 +98,8 @@ python3 -m pip install numpy pytest && make test
 | Make target | What it does |
 |---|---|
 | `make check` | The project's own tests (pytest) |
-| `make signoff` | `signoff run` on every configuration in `signoff/` |
+| `make layout` | The drawn reference core, `build/layout/refcore.gds`, and its picture in `doc/figures/` |
+| `make signoff` | `make layout`, then `signoff run` on every configuration in `signoff/` |
 | `make test` | Both of the above |
 | `make recorded` | The long cases outside CI: dwells at 2.0, 2.2 and 2.4 V on the way up at every corner, and the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, each process against the other extreme of the passives), written to `runs/` |
 | `make mismatch_budget` | The falling threshold's sigma on 50 fixed seeds at tt, for the whole and for each group of devices alone, written to `runs/mismatch_budget.txt` |
@@ -111,10 +112,11 @@ python3 -m pip install numpy pytest && make test
 |---|---|
 | `circuit/` | One subcircuit a block, and the scripts that type out the npn array and the divider |
 | `benches/` | ngspice decks, their measurement code (`measure.py`) and the hand calculation of the loop (`handcalc.py`) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The KLayout script that draws the reference core |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `runs/` | The configurations and results of the recorded long cases and of the mismatch budget |
 | `tests/` | Tests of the measurement and budget code, and the planted faults in `tests/faults/` |
 | `tools/` | The scripts of the recorded cases, the mismatch budget and the datasheet curves |
-| `doc/` | Architecture, design review, design failures and the datasheet curves |
+| `doc/` | Architecture, layout of the reference core, design review, design failures and the datasheet curves |
 
 The reference for the hand calculation is the worked solution Miller Compensation of a Two-Pole Op Amp (Advanced Electronics national examination, December 2018, Question 3), steps 3 to 7.
