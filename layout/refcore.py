@@ -21,9 +21,12 @@ NPN_PITCH_X, NPN_PITCH_Y = 5.8, 6.21
 
 # bandgap resistors, equal series units of rppd
 RESISTOR_WIDTH = 0.5
-RESISTOR_UNITS = {"r1": 12, "r2a": 122, "r2b": 122, "r3": 70}
+# Each resistor's units are its length over its count, to 10 nm, so the drawn ratios of R1, R2 and
+# R3, which set vref, are the schematic's. A common unit of 128.83 um drew R3 0.4 % long and R2 0.2 % short,
+# which raises vref and the thresholds by about 0.5 %. The units differ by under 0.7 % in length.
+RESISTOR_UNITS = {"r1": 16, "r2a": 163, "r2b": 163, "r3": 93}
 RESISTOR_LENGTHS = {"r1": 1546, "r2a": 15754, "r2b": 15754, "r3": 8981}
-RESISTOR_UNIT = 128.83
+RESISTOR_UNIT = {name: 96.61 for name in RESISTOR_UNITS}
 RESISTOR_PITCH = 0.7
 RESISTOR_ENDS = {"r1": ("vb", "q2"), "r2a": ("va", "vss"), "r2b": ("vb", "vss"), "r3": ("vref", "vss")}
 
@@ -94,7 +97,7 @@ BUS_PITCH = 0.8
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "PolyRes": (128, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
@@ -125,6 +128,11 @@ class Canvas:
         layer = LAYERS[metal][0]
         self.top.shapes(self.layout.layer(layer, 2)).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
         self.top.shapes(self.layout.layer(layer, 25)).insert(db.DText(net, x, y))
+
+    def text(self, net, layer, x, y):
+        """Name a net that is no port, so that layout/extracted.py finds it in the extracted netlist."""
+        number, purpose = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, 25 if layer in METALS else purpose)).insert(db.DText(net, x, y))
 
     def hline(self, metal, x1, x2, y, width):
         return self.rect(metal, x1, y - width / 2, x2, y + width / 2)
@@ -328,40 +336,49 @@ def resistor_order():
         name = max(half, key=lambda n: ((t + 0.5) * half[n] / total - placed[n], -list(half).index(n)))
         placed[name] += 1
         order.append(name)
-    return order + order[::-1]
+    centre = [name for name, count in RESISTOR_UNITS.items() if count % 2]
+    return order + centre + order[::-1]
 
 
 def draw_resistors(c, x0, y0):
-    """Bandgap resistors in one row of equal units; both ends of each resistor come out at the top."""
+    """Bandgap resistors in one row of units; both ends of each resistor come out at the top."""
     order = resistor_order()
     unit = RESISTOR_UNIT
     names = list(RESISTOR_UNITS)
     for name in names:
         assert order.count(name) == RESISTOR_UNITS[name]
-        assert abs(RESISTOR_UNITS[name] * unit / RESISTOR_LENGTHS[name] - 1) < 0.01, name
+        assert abs(RESISTOR_UNITS[name] * unit[name] / RESISTOR_LENGTHS[name] - 1) < 5e-4, name
     base = y0 + 0.43 + 0.5 + 4 * 0.7
     track = {("bottom", n): base - 0.43 - 0.5 - i * 0.7 for i, n in enumerate(names)}
-    ytop = base + unit
+    ytop = base + max(unit.values())
     track.update({("top", n): ytop + 0.43 + 0.5 + i * 0.7 for i, n in enumerate(names)})
     pin_y = ytop + 0.43 + 0.5 + 4 * 0.7 + 0.3
     x_of = [x0 + i * RESISTOR_PITCH for i in range(len(order))]
-    for x in x_of:
-        c.pcell("rppd", x, base, w="%gu" % RESISTOR_WIDTH, l="%gu" % unit, b=0, ps="0.18u")
+    for x, name in zip(x_of, order):
+        c.pcell("rppd", x, base, w="%gu" % RESISTOR_WIDTH, l="%gu" % unit[name], b=0, ps="0.18u")
     pins = []
     for name in names:
         positions = [i for i, n in enumerate(order) if n == name]
         for k in range(len(positions) - 1):
             end = "bottom" if k % 2 == 0 else "top"
             y = track[(end, name)]
-            head = base - 0.28 if end == "bottom" else ytop + 0.28
+            head = base - 0.28 if end == "bottom" else base + unit[name] + 0.28
             xa, xb = x_of[positions[k]] + 0.25, x_of[positions[k + 1]] + 0.25
             for x in (xa, xb):
                 c.rect("Metal1", x - 0.15, min(head, y), x + 0.15, max(head, y))
                 c.via(x, y, 1, 2)
             c.hline("Metal2", xa - 0.155, xb + 0.155, y, 0.3)
+            c.text("%s_node_%03d" % (name, k + 1), "Metal2", xa, y)
+        for k, index in enumerate(positions):
+            c.text("%s_body_%03d" % (name, k + 1), "PolyRes", x_of[index] + 0.25, base + unit[name] / 2)
         for index, net in zip((positions[0], positions[-1]), RESISTOR_ENDS[name]):
             x = x_of[index] + 0.25
-            c.rect("Metal1", x - 0.15, ytop + 0.28, x + 0.15, pin_y)
+            if index == positions[-1] and len(positions) % 2:
+                # An odd count leaves the last unit's free head at the bottom, so its end drops below the tracks.
+                c.rect("Metal1", x - 0.15, y0 - 0.3, x + 0.15, base - 0.28)
+                pins.append((net, x, y0 - 0.3, 1))
+                continue
+            c.rect("Metal1", x - 0.15, base + unit[name] + 0.28, x + 0.15, pin_y)
             pins.append((net, x, pin_y, 1))
     box = (x0 - 0.5, y0, x_of[-1] + 1.2, pin_y + 0.4)
     return {"box": box, "pins": pins}
@@ -379,6 +396,9 @@ def draw_rz(c, x0, y0, nets):
     for k in range(RZ_UNITS - 1):
         y = base + unit + 0.13 if k % 2 == 0 else base - 0.43
         c.rect("Metal1", xs[k] + 0.02, y, xs[k + 1] + 0.98, y + 0.3)
+        c.text("rz_node_%03d" % (k + 1), "Metal1", xs[k] + 0.5, y + 0.15)
+    for k, x in enumerate(xs):
+        c.text("rz_body_%03d" % (k + 1), "PolyRes", x + RZ_WIDTH / 2, base + unit / 2)
     pins = []
     for x, net in ((xs[0], nets[0]), (xs[-1], nets[1])):
         c.rect("Metal1", x + 0.35, pin_y, x + 0.65, base - 0.13)
