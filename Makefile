@@ -3,19 +3,39 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
+CORE := circuit/refcore.spice circuit/bandgap.spice circuit/npn_array.spice circuit/refamp.spice
 
-.PHONY: test check signoff characterise npn divider rules recorded dwell crossings mismatch_budget clean
+.PHONY: test check signoff layout extracted rules characterise npn divider recorded dwell crossings mismatch_budget clean
 
-test: check signoff
+test: check rules signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout extracted
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
 		signoff run $$configuration || exit 1; \
 	done
+
+# The drawn reference core and its picture
+layout: build/layout/refcore.gds
+
+build/layout/refcore.gds doc/figures/refcore_layout.png &: layout/refcore.py
+	$(KLAYOUT_PYTHON) layout/refcore.py
+
+# The netlist that the benches simulate for the drawn core, from Magic's
+extracted: build/extracted/refcore_folded.spice
+
+build/extracted/refcore.spice: build/layout/refcore.gds $(CORE) layout/extraction.toml
+	signoff extract layout/extraction.toml refcore
+
+build/extracted/refcore_folded.spice: build/extracted/refcore.spice layout/extracted.py
+	$(PYTHON) layout/extracted.py $< $@
+
+# LU.b and the wide-line spacing rules on the drawn reference core
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/refcore.gds --top refcore
 
 characterise: signoff recorded
 	$(PYTHON) tools/datasheet.py build/signoff/chrono_warden doc/figures
@@ -25,10 +45,6 @@ npn:
 
 divider:
 	$(PYTHON) circuit/divider.py
-
-# LU.b and the wide-line spacing rules on the drawn reference core
-rules:
-	$(KLAYOUT_PYTHON) layout/rules.py build/layout/refcore.gds --top refcore
 
 # Longer cases, outside CI; their tables are committed, failures too
 recorded: dwell crossings

@@ -4,13 +4,14 @@ xreference vdd 0 ib_ref ampout pgate vref iref irdy refcore
 xdivider vdd 0 hys tap divider
 * The comparator and the timer are left out, as in the op bench, and their bias diodes are copied.
 * The timer's load on vref, the C_T comparator's input device, is copied too. vref lies outside the
-* loop, so neither input changes the loop gain.
+* loop, so neither input changes the loop gain. The timer's clamp on iref is copied as well, so that
+* the copy of the branch stays saturated as in the macro and loads pgate with its saturated gate.
 xcomparator_bias ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtimer_input vdd vref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtimer_bias ib_tmr ib_tmr vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtimer_clamp 0 0 iref iref sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 vhys hys 0 0
 cwire_vref vref 0 40f
-cwire_pgate pgate vdd 20f
 
 * probe with its series source's positive node on the load side
 vprobe pgate ampout dc 0 ac 0

@@ -17,11 +17,11 @@ xbuffer_n2 rail_ok okd vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.6
 
 * estimated wire loads
 * The rail carries the nwell under Rz (about 15000 um2) and the other pmos wells, and the supply
-* wiring, so about 2 pF. Without it the rst_n edges kick the rail through the source resistance.
+* wiring, so about 2 pF. The drawn core's extraction gives no well capacitance, so the wells stay
+* here. Without it the rst_n edges kick the rail through the source resistance.
 cwire_rail vdd vss 2p
 cwire_vref vref vss 40f $ reference to comparator and timer
 cwire_tap tap vss 10f
 cwire_ok ok vss 15f
 cwire_hys hys vss 15f
-cwire_pgate pgate vdd 20f $ amplifier output to the mirror gates
 .ends chrono_warden
