@@ -13,7 +13,7 @@ WORKED = {"gm1": 1.0, "gm2": 40e-3, "r1": 15.92e3, "rl": 31.83e3, "c1": 100e-12,
 def test_worked_solution_poles_without_rz():
     stage = handcalc.amplifier(rz=0.0, **WORKED)
     assert stage["b1"] == pytest.approx(611e-6, rel=0.01)
-    assert stage["b2"] == pytest.approx(1.85e-12, rel=0.01)
+    assert stage["b2"] == pytest.approx(1.85e-12, rel=0.01, abs=0)
     assert stage["poles_hz"][0].real == pytest.approx(260, rel=0.01)
     assert stage["poles_hz"][1].real == pytest.approx(52.6e6, rel=0.01)
     assert stage["zero_hz"] == pytest.approx(-212e6, rel=0.01)
