@@ -119,6 +119,17 @@ Time step too small with the revised circuits
 Assertion slow at the slow crossing (open)
    At ss MOS, 3.6 V and 0 C with worst-case passives, one of the crossings of the specification's ranges, the assertion on the 1 V/us fall took 10.57 us. The rhigh string needs about 7 us to carry the 0.9 V fall to the tap, and ``vref`` dips by 29 mV on the fall, which delays the crossing further. A lumped capacitor pair across the string in its ratio made it worse (11.9 us), because the string's inner nodes pulled the tap back up. A faster string costs supply current or matching, so the case stands in ``signoff/pending``.
 
+Drawn core
+----------
+
+These failures were met while the reference core was drawn (Layout of the reference core). Their figures come from ``signoff extract`` and ``signoff sim`` on the drawn core.
+
+Floating resistor bodies in the extraction
+   Magic gave each rppd body a net of its own that no device touches, 496 of them in the first drawing. A 10 us power-up at ss_cold ran for 22 minutes of processor time without finishing. Its first 60 us had not finished after 9 minutes, against 15 s for the schematic, and took 19 s once every capacitor on an unlabelled inner net was dropped. The layout script now labels every body and every node between two units, and ``layout/extracted.py`` splits each body's capacitance between the ends of its own unit. The whole power-up then took 96 s.
+
+Resistor ratios off by half a percent
+   The first drawing cut every bandgap resistor into units of 128.83 um, which is R1 over 12 units. R2 came out 0.23 % short and R3 0.41 % long, which raises ``vref`` and both thresholds by about 0.5 %, some 15 mV at the rail, against 2.4 mV to spare on the rising threshold under mismatch. Units of each resistor's own length over its count were 0.8 um apart in height, and the taller unit's salicide block then came within 0.1 um of its neighbour's contacts (Sal.d and Sal.e), which a wider pitch only traded for implant notches (pSD.b, EXTB.b). Units of 96.61 um divide all four lengths to within 0.05 %, and the row grew from 229 to 306 um.
+
 Simulation
 ----------
 

@@ -67,6 +67,10 @@ PMOS_STACK = [("bias", 2, 80, "ib", "ib", 44), ("feed_sink", 1.26, 80, "ib", "nb
               ("mirdy", 0.5, 270, "pgate", "irdy", 137), ("mc", 1.5, 112.5, "pgate", "vref", 137),
               ("mb", 1.5, 112.5, "pgate", "vb", 137), ("ma", 1.5, 112.5, "pgate", "va", 137)]
 
+# Drain buses of the pmos stack from the left. The amplifier's inputs va and vb lie side by side
+# between quiet nets, since a difference in what couples into them is amplified by the loop.
+PMOS_DRAINS = ["ib", "start", "mirror", "stage1", "nbias", "ncascode", "irdy", "iref", "va", "vb", "vref"]
+
 # short pmos on vdd: name, width, length, gate, drain, x of the gate contact, x of the channel's centre
 SMALL_PMOS = [("second", 15, 2, "stage1", "ampout", 2.3, 2.3), ("tail", 2.5, 10, "tail_bias", "tail", 4, 6.3),
               ("tail_diode", 0.5, 10, "tail_bias", "tail_bias", 4, 6.3)]
@@ -204,7 +208,7 @@ def draw_strip(c, kind, strip, y):
             "bottom": y, "top": y + w, "gate_y": y + w + 0.3}
 
 
-def draw_stack(c, kind, strips, x0, y0, pins_at, body="vdd"):
+def draw_stack(c, kind, strips, x0, y0, pins_at, body="vdd", right_order=None):
     """Stack strips upwards from y0; every net gets one Metal2 bus ending at the stack's top or bottom."""
     placed, taps, y = [], [y0 + 0.8], y0 + 3.5
     for strip in strips:
@@ -227,6 +231,8 @@ def draw_stack(c, kind, strips, x0, y0, pins_at, body="vdd"):
             left_nets.append(s.left)
         if s.right not in right_nets:
             right_nets.append(s.right)
+    if right_order:
+        right_nets.sort(key=right_order.index)
     left_bus = {net: x0 - i * BUS_PITCH for i, net in enumerate(left_nets)}
     right_bus = {net: end + 0.8 + i * BUS_PITCH for i, net in enumerate(right_nets)}
     points = {}
@@ -493,7 +499,7 @@ def build():
     channel = round(max(b["box"][3] for b in blocks.values()) + 1, 2)
     # pmos and the input pair above the channel
     row3 = channel + 1.6 + len(NETS) * BUS_PITCH
-    blocks["pmos"] = draw_stack(c, "p", pmos_strips(1.0), 1.0, row3, "bottom")
+    blocks["pmos"] = draw_stack(c, "p", pmos_strips(1.0), 1.0, row3, "bottom", right_order=PMOS_DRAINS)
     x = blocks["pmos"]["box"][2] + 2.5
     for k, pattern in enumerate(INPUT_COLUMNS):
         blocks["input_%d" % k] = draw_stack(c, "p", input_strips(x + 1, pattern), x + 1, row3, "bottom", body="tail")
