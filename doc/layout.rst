@@ -71,7 +71,7 @@ The four bandgap resistors are rppd units of 0.5 × 96.61 um at a pitch of 0.7 u
      - 6599.40 um
      - 6600 um
 
-The mirror devices ``xma``, ``xmb`` and ``xmc`` are each split into two units 1.5 um wide and stacked as A B C, the two copies, then C B A, all centred on one x, so every branch and both copies share the stack's centroid. The load mirror is stacked A B B A in units 1.25 um wide, and the folding sinks are stacked A B B A in units 2.65 um wide. The input pair is split into eight units 10 um wide for each device, in four columns stacked A B B A, B A A B, B A A B and A B B A, which is a common centroid in both directions.
+The drain buses of the pmos stack run from ``ib``, ``start``, the load mirror and stage 1 through the bias nets to ``iref``, ``va``, ``vb`` and ``vref``, so that the amplifier's two inputs lie side by side between quiet nets. The mirror devices ``xma``, ``xmb`` and ``xmc`` are each split into two units 1.5 um wide and stacked as A B C, the two copies, then C B A, all centred on one x, so every branch and both copies share the stack's centroid. The load mirror is stacked A B B A in units 1.25 um wide, and the folding sinks are stacked A B B A in units 2.65 um wide. The input pair is split into eight units 10 um wide for each device, in four columns stacked A B B A, B A A B, B A A B and A B B A, which is a common centroid in both directions.
 
 Rz is a serpentine of 170 units over an n-well tied to vdd by its own ntap1 band, as its body pin in the schematic is vdd. Cc (36.5 × 36.5 um) stands in the top row beside the short nmos of the amplifier. Each cap_cmim has its top plate, the first pin in the schematic, on TopMetal1 led out to one side, and its bottom plate on Metal5.
 

@@ -113,7 +113,7 @@ On a fresh machine with the kit, ngspice and `signoff` installed, the main job (
 python3 -m pip install numpy pytest matplotlib && make characterise
 ```
 
-The tests (the project's own tests of its measurement code, then `signoff run` on every configuration in `signoff/`) are run by:
+The tests (the project's own tests of its measurement and layout code, the layout rules on the drawn core, then `signoff run` on every configuration in `signoff/`) are run by:
 
 ```
 python3 -m pip install numpy pytest && make test
@@ -125,8 +125,9 @@ python3 -m pip install numpy pytest && make test
 |---|---|
 | `make check` | The project's own tests (pytest) |
 | `make layout` | The drawn reference core, `build/layout/refcore.gds`, and its picture in `doc/figures/` |
-| `make signoff` | `make layout`, then `signoff run` on every configuration in `signoff/` |
-| `make test` | Both of the above |
+| `make extracted` | Magic's extraction of the drawn core and the netlist that the benches simulate, `build/extracted/refcore_folded.spice` (Layout of the reference core, Extraction) |
+| `make signoff` | `make layout` and `make extracted`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | `make check`, `make rules` and `make signoff` |
 | `make recorded` | The long cases outside CI: dwells at 2.0, 2.2 and 2.4 V on the way up at every corner, and the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, each process against the other extreme of the passives), written to `runs/` |
 | `make mismatch_budget` | The falling threshold's sigma on 50 fixed seeds at tt, for the whole and for each group of devices alone, written to `runs/mismatch_budget.txt` |
 | `make characterise` | `make signoff` and `make recorded`, then the datasheet curves in `doc/figures/` |
@@ -139,11 +140,10 @@ python3 -m pip install numpy pytest && make test
 |---|---|
 | `circuit/` | One subcircuit a block, and the scripts that type out the npn array and the divider |
 | `benches/` | ngspice decks, their measurement code (`measure.py`) and the hand calculation of the loop (`handcalc.py`) |
-| `layout/` | The KLayout script that draws the reference core |
+| `layout/` | The KLayout script that draws the reference core, the extraction's configuration and the script that folds its resistor bodies, and the script that measures LU.b and the wide-line spacing rules on a drawn layout |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `runs/` | The configurations and results of the recorded long cases and of the mismatch budget |
-| `layout/` | The script that measures LU.b and the wide-line spacing rules on a drawn layout |
-| `tests/` | Tests of the measurement, budget and layout rule code, the planted faults in `tests/faults/` and the unreadable layout in `tests/cases/` |
+| `tests/` | Tests of the measurement, budget, layout rule and extraction code, the planted faults in `tests/faults/`, and the test inputs in `tests/cases/` |
 | `tools/` | The scripts of the recorded cases, the mismatch budget and the datasheet curves |
 | `doc/` | Architecture, layout of the reference core, design review, design failures and the datasheet curves |
 
