@@ -7,6 +7,10 @@ rsource source vdd 10
 creset rst_n 0 1p
 cgood rail_ok 0 100f
 
+* KLU, because the default sparse solver stopped on a time step too small at ff_hot on the drawn
+* core (Design failures, Drawn core).
+.option klu
+
 .control
 save v(vdd) v(rst_n) i(vsupply) v(xdut.iref)
 tran 0.5u 1.9m 0 1u

@@ -59,7 +59,7 @@ First review
      - Extraction drops ``selft=0`` from each npn13G2, so the extracted core could stall at zero current in the cold.
      - serious
      - One extracted ``pwrup_fast`` run at ss_cold is timed before any bench's time limit is set, and the build adds ``selft=0`` if the stall appears.
-     - Not built yet: the core is not drawn.
+     - Timed on the drawn core: with Magic's netlist as written the run did not finish in 22 minutes, because of floating resistor bodies, not self-heating. With the bodies folded it took 106 s without ``selft=0`` and 96 s with it, against 114 s on the schematic. ``layout/extracted.py`` puts ``selft=0`` back on every unit all the same, and ``tests/test_extracted.py`` fails when an npn13G2 carries another value (Layout of the reference core, Extraction).
    * - 10
      - The 3.6 V rail at ff_hot exceeds the kit's 3.3 V rating of the sg13_hv gate.
      - serious, fixed in part

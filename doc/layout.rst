@@ -91,7 +91,7 @@ Extraction
 
 Magic gives each rppd body a node of its own that no device touches, so the body's capacitance to the substrate, the well and its neighbours hangs on 605 nets with no path to any other. With those nets a 10 us power-up at ss_cold ran for more than 22 minutes of processor time without finishing, against 114 s for the schematic. The layout script therefore labels every body and every node between two units of a resistor, and ``layout/extracted.py`` splits each body's capacitors equally between the two ends of its own unit, as the kit's model card places a resistor's own capacitance at its ends. Only the part of a body's capacitance that would land between an end and itself is dropped, under 1 % of the total.
 
-Extraction also drops ``selft=0`` from every npn13G2, and the script puts it back on all 676 units, dummies included. With the folded netlist the same power-up took 96 s with ``selft=0`` and 106 s without it, so the self-heating stall did not appear there. It is put back all the same, so that the extracted core runs the same npn model as the schematic. The script fails when a net is left that only capacitors touch, when a body's unit cannot be found, or when an npn13G2 carries another ``selft``.
+Extraction also drops ``selft=0`` from every npn13G2, and the script puts it back on all 676 units, dummies included. With the folded netlist the same power-up took 96 s with ``selft=0`` and 106 s without it, so the self-heating stall did not appear there. It is put back all the same, so that the extracted core runs the same npn model as the schematic. The script fails when a net is left that only capacitors touch, when a body's unit cannot be found, when an npn13G2 carries another ``selft``, or when any unit is left without ``selft=0``.
 
 Results
 -------

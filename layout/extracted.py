@@ -109,6 +109,13 @@ def self_heating_off(lines):
     return out, count
 
 
+def lacking_self_heating_off(lines):
+    """The npn13G2 units that do not carry selft=0."""
+    return [line.split()[0] for line in lines
+            if len(line.split()) >= 6 and line.split()[0][0] in "Xx" and line.split()[5].lower() == "npn13g2"
+            and "selft=0" not in [word.lower() for word in line.split()]]
+
+
 def floating(lines):
     """Nets that only capacitors touch."""
     touched, devices = set(), set()
@@ -146,6 +153,9 @@ def main():
         lines, units = self_heating_off(lines)
         if not units:
             raise NetlistError("no npn13G2 in the netlist")
+        lacking = lacking_self_heating_off(lines)
+        if lacking:
+            raise NetlistError(f"{len(lacking)} npn13G2 units lack selft=0, first {lacking[0]}")
         left = floating(lines)
         if left:
             raise NetlistError(f"{len(left)} nets touch only capacitors, first {left[0]}")

@@ -104,3 +104,11 @@ def test_missing_and_garbled_input_fail(tmp_path):
     assert result.returncode == 2 and not output.exists()
     result, output = run(tmp_path, "this is no netlist\n")
     assert result.returncode == 2 and not output.exists()
+
+
+def test_a_unit_lacking_self_heating_off_is_found(tmp_path):
+    lines = extracted.parse(SMALL.read_text())
+    assert extracted.lacking_self_heating_off(lines) == ["X3", "X4", "X5"]
+    result, output = run(tmp_path, source=SMALL)
+    assert result.returncode == 0, result.stderr
+    assert extracted.lacking_self_heating_off(extracted.parse(output.read_text())) == []

@@ -32,50 +32,53 @@ Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and estimated wire loads), from `signoff run signoff/chrono_warden.toml` on the second revision of every block. The tt column is the typical corner (3.3 V, 27 C), and the corner column spans tt, ss_cold (ss, 3.0 V, 0 C, worst-case passives and bipolars) and ff_hot (ff, 3.6 V, 70 C, best-case passives and bipolars). Rows marked "no row" are printed by a bench and bound by no limit. The reference core is drawn (`doc/layout.rst`), but the macro's rows still run on its schematic with estimated wire loads, so no figure in this table comes from an extracted netlist, and the Verilog-A model has not been built.
+The figures come from two runs of the same design. The drawn core column is `signoff run signoff/chrono_warden.toml`, where the reference core is its extracted layout (Magic's capacitance, with each resistor body's capacitance split between the ends of its unit) and the other blocks are schematics with junction areas and estimated wire loads. The schematic column is the same run on a copy of that configuration without the core's `layout` key, so that the core is its schematic too, without the 20 fF wire estimate on `pgate` that the extraction replaces. Each cell gives tt / ss_cold / ff_hot, where ss_cold is ss, 3.0 V, 0 C with worst-case passives and bipolars, and ff_hot is ff, 3.6 V, 70 C with best-case ones. The status is that of the drawn core. The supply current at ff_hot on the drawn core comes from `signoff sim` of the `iq` bench after it was set to solve with KLU (Design failures, Time step too small on the drawn core). The Verilog-A model has not been built.
 
-| Figure | Limit | tt | Corners (tt, ss_cold, ff_hot) | Status |
+| Figure | Limit | Schematic | Drawn core | Status |
 |---|---|---|---|---|
-| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.880 V | 2.870 to 2.894 V | met |
-| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V |  | 2.845 to 2.929 V, sigma 19.7 to 21.8 mV | met |
-| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V |  | 2.845 to 2.929 V, 1 of 30 below | missed, stretch |
-| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V | 2.946 V | 2.907 to 2.998 V | met |
-| Hysteresis at the rail, 1 ms ramps (`hysteresis`) | 50 to 110 mV | 65 mV | 62 to 68 mV | met |
-| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 55.5 mV | 54.4 to 56.6 mV | met |
-| Release delay after the rising crossing (`release`) | 80 to 320 us | 135 us | 114 to 158 us | met |
-| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 220 us | 189 to 275 us | met |
-| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 138 us | 115 to 176 us | met |
-| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 135 us | 114 to 158 us | met |
-| Reference loop phase margin (`phase_margin`) | at least 55 deg | 70.1 deg | 64.8 to 72.7 deg | met |
-| Loop unity-gain frequency and gain margin (`loop`) |  | 8.2 kHz, 21.3 dB |  | no row |
-| Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −47 dB |  | no row |
-| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 | 0.972 to 0.977 | met |
-| vref excursion through the step (`vref_step`) | at most 10 mV | 8.8 mV | 8.7 to 9.0 mV | met |
-| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 us | 5.4 to 7.4 us | met |
-| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | 3.4e-6 | up to 4.0e-6 | met |
-| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | 8.1e-4 | up to 8.1e-4 | met |
-| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | 6.6e-8 | up to 4.8e-6 | met |
-| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | 8.7e-4 | up to 1.0e-3 | met |
-| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | 9.0e-4 | up to 1.0e-3 | met |
-| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 136 us | 115 to 158 us | met |
-| Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 nA | 32 to 50 nA | met |
-| Bandgap branch current after 10 us and 10 ms power-up, through its copy (`ref_start_*`) | at least 10 nA | 149 nA | 139 to 159 nA | met |
-| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 nA | 32 to 50 nA | met, but the bench cannot tell a missing start-up (pending) |
-| Bandgap branch current at a DC operating point, through its copy (`ref_start_dc`) | at least 10 nA | 149 nA | 140 to 159 nA | met |
-| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.22 uA |  | met |
-| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA |  | 1.52 uA | met, stretch |
-| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 2.0 deg (68.1 against 70.1) |  | met |
-| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 19.9 % (9.9 against 8.2 kHz) |  | met |
-| Hand-predicted p1, p2 and zero (`handcalc`) |  | 0.0012 Hz, 129 kHz, 59 kHz (left half-plane) |  | no row |
+| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.880 / 2.894 / 2.870 V | 2.885 / 2.899 / 2.874 V | met |
+| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V | 2.845 to 2.929 V, sigma 19.7 to 21.8 mV | 2.841 to 2.940 V, sigma 21.2 to 21.8 mV | met |
+| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V | 1 of 30 below | 1 of 30 below | missed, stretch |
+| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V | 2.907 to 2.998 V | 2.897 to 3.003 V | not met, pending |
+| Hysteresis at the rail, 1 ms ramps (`hysteresis`) | 50 to 110 mV | 65.1 / 68.0 / 62.1 mV | 60.4 / 62.5 / 58.3 mV | met |
+| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 55.5 / 56.6 / 54.4 mV | 54.9 / 55.8 / 53.9 mV | met |
+| Release delay after the rising crossing (`release`) | 80 to 320 us | 135 / 158 / 114 us | 139 / 163 / 117 us | met |
+| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 220 / 275 / 189 us | 221 / 281 / 184 us | met |
+| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 138 / 176 / 115 us | 136 / 187 / 125 us | met |
+| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 135 / 158 / 114 us | 139 / 164 / 117 us | met |
+| Reference loop phase margin (`phase_margin`) | at least 55 deg | 70.0 / 73.4 / 65.3 deg | 65.9 / 70.2 / 59.7 deg | met |
+| Loop unity-gain frequency (`loop`) |  | 8.2 kHz at tt | 8.2 / 7.1 / 10.3 kHz | no row |
+| Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −47 dB at tt | −33 dB at every corner | no row |
+| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 / 0.972 / 0.977 | 0.975 / 0.972 / 0.977 | met |
+| vref excursion through the step (`vref_step`) | at most 10 mV | 8.8 / 9.0 / 8.7 mV | 25.4 / 25.2 / 25.5 mV | not met, pending |
+| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 / 5.4 / 6.9 us | 8.2 / 5.8 / 8.0 us | met |
+| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | up to 4.0e-6 | up to 8.3e-6 | met |
+| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | up to 8.1e-4 | up to 9.9e-4 | met |
+| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | up to 4.8e-6 | up to 3.3e-6 | met |
+| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | met |
+| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | met |
+| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 136 / 158 / 115 us | 142 / 164 / 119 us | met |
+| Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 / 32 / 50 nA | 39 / 32 / 50 nA | met |
+| Bandgap branch current after 10 us and 10 ms power-up, through its copy (`ref_start_*`) | at least 10 nA | 149 / 139 / 159 nA | 145 / 135 / 155 nA | met |
+| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 / 32 / 50 nA | 39 / 32 / 50 nA | met, but the bench cannot tell a missing start-up (pending) |
+| Bandgap branch current at a DC operating point, through its copy (`ref_start_dc`) | at least 10 nA | 149 / 140 / 159 nA | 141 / 131 / 151 nA | met |
+| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.22 uA | 1.21 uA | met |
+| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA | 1.52 uA | 1.51 uA | met, stretch |
+| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 1.7 deg | 2.3 deg | met |
+| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 20.3 % | 20.0 % | met |
 | Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
 
-Four rows pass with less than a tenth of their window to spare, and the mismatch budget sits at its aim. The highest rising threshold of the thirty seeds is 2.998 V at ss_cold, while at ff_hot the rising threshold without mismatch is 2.933 V, 3 mV above the 2.93 V at which `hold_between` stops the rail. The corners spread the thresholds over about 24 mV and the seeds over about plus and minus 45 mV, which fills that 70 mV window. The slow hysteresis is 54.4 mV at ff_hot against 50 mV, `vref_step` is 9.0 mV at ss_cold against 10 mV, and the falling threshold's sigma on 50 seeds is at the 20 mV that the plan aims at.
+The drawn core (Layout of the reference core) is 465.5 × 327.1 um, 0.152 mm², with 11.4 pF of extracted wiring capacitance, and `signoff run signoff/refcore.toml` finds it clean in the kit's DRC deck and matched by LVS. Its own row, `vref` of the core alone, is 0.595 to 0.601 V against 0.570 to 0.630 V. The project's own script finds no LU.b or wide-line spacing violation, with every N+ point within 16.8 um of a substrate tie.
 
-The benches read the bandgap branch current through its copy `iref`, as the current that the timer or the `op` bench's copy of the timer's clamp takes from it, times the drawn ratio of the branch to the copy. The branch's own devices lie inside the reference core and keep no names once it is extracted. The 0.5 um wide copy carries more than its drawn share, so this reading lies 11 to 16 % above the current in R3 (131 nA at tt, 120 to 144 nA over the corners).
+![Layout of the reference core](doc/figures/refcore_layout.png)
 
-The planted fault `tests/faults/rz_body_on_vss.patch` ties the nulling resistor's body to vss, which moves `vref` by 166 to 182 mV through the step and fails `step_no_reset` at every corner, and the sign-off run's faults check catches it.
+Two rows are missed on the drawn core and stand in `signoff/pending`. The step moves `vref` by 25 mV instead of 9 mV, because the extraction couples the amplifier's inputs `va` and `vb` unequally to the rail and to nets that follow it, and couples `vref` to the rail and to `vb` (Design failures, vref through the supply step on the drawn core). No reset fires, since `rst_n` stays at 0.97 of the rail. The highest rising threshold of the thirty seeds is 3.003 V at ss_cold, 3 mV over the bottom of the operating range, since the drawn units draw their mismatch apart and the window between the 2.93 V of `hold_between` and 3.0 V is only 70 mV. The phase margin falls by 3 to 6 degrees on the drawn core, and the architecture gives the reason (Architecture, Drawn core).
 
-The recorded long cases (`make recorded`, schematic) are in `runs/`. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up (`runs/dwell.txt`) hold `rst_n` below a hundred-thousandth of the rail at every corner. The crossings of the specification's ranges (`runs/crossings.txt`, second revision) meet every row of their benches except three cases, which stand in `signoff/pending`: the assertion takes 10.57 us at ss MOS, 3.6 V and 0 C with worst-case passives, the trip run at ss MOS with best-case passives stops on a time step too small, and the DC solve of the `op` bench fails at two of the four crossings. The falling threshold's mismatch budget on 50 seeds at tt (`make mismatch_budget`) is in `runs/mismatch_budget.txt`, against `runs/mismatch_budget_first.txt` for the first circuit. The whole gives a sigma of 20.0 mV (44.9 mV for the first circuit), against 10.2 mV for the npn array alone, 7.0 mV for the bandgap mirrors, 6.8 mV for the amplifier's load mirror, 6.2 mV for the divider, 6.1 mV for the amplifier's input pair, 5.9 mV for its folding sinks, 4.7 mV for the comparator and 1.7 mV for the bandgap resistors. The curves of the typical corner in `doc/figures/` are drawn by `tools/datasheet.py` from the sign-off run of the second revision.
+The benches read the bandgap branch current through its copy `iref`, as the current that the timer or the `op` bench's copy of the timer's clamp takes from it, times the drawn ratio of the branch to the copy. The branch's own devices lie inside the reference core and keep no names once it is extracted. The 0.5 um wide copy carries more than its drawn share, so this reading lies 11 to 16 % above the current in R3 on the schematic.
+
+The planted faults are caught by the sign-off runs. `tests/faults/rz_body_on_vss.patch` wires the well tie under the nulling resistor to vss in the layout and the schematic, which pulls `rst_n` to 0 through the step and fails `step_no_reset` at every corner. `tests/faults/npn_ring_wired.patch` draws and wires the top row and right column of the npn array's dummy ring as Q2 units, which the LVS of `signoff/refcore.toml` finds as 561 Q2 emitters against 512.
+
+The recorded long cases (`make recorded`) are in `runs/` and ran on the schematic before the core was drawn. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up (`runs/dwell.txt`) hold `rst_n` below a hundred-thousandth of the rail at every corner. The crossings of the specification's ranges (`runs/crossings.txt`, second revision) meet every row of their benches except three cases, which stand in `signoff/pending`: the assertion takes 10.57 us at ss MOS, 3.6 V and 0 C with worst-case passives, the trip run at ss MOS with best-case passives stops on a time step too small, and the DC solve of the `op` bench fails at two of the four crossings. The falling threshold's mismatch budget on 50 seeds at tt (`make mismatch_budget`, schematic) is in `runs/mismatch_budget.txt`. The whole gives a sigma of 20.0 mV, against 10.2 mV for the npn array alone, 7.0 mV for the bandgap mirrors, 6.8 mV for the amplifier's load mirror, 6.2 mV for the divider, 6.1 mV for the amplifier's input pair, 5.9 mV for its folding sinks, 4.7 mV for the comparator and 1.7 mV for the bandgap resistors. The curves in `doc/figures/` other than the layout are drawn by `tools/datasheet.py` from the schematic sign-off run of the second revision.
 
 ## Sign-off
 
