@@ -134,7 +134,7 @@ Time step too small on the drawn core
    The first sign-off run on the drawn core stopped on a time step too small in two of 40 runs: the trip run of one seed at ss_cold, 1.205 ms in at the comparator's flip on the falling ramp, and the slow trip run at ff_hot 80 us into its power-up. Both named a Q1 unit, as on the schematic. With KLU as ngspice's solver both runs reach their end, and the step run at tt gives the same figures to the digits printed (25.37 mV and 0.9751 of the rail). KLU in every bench then stopped the 10 ms power-up at tt at 3.6 ms, which the default solver runs through, so only the benches that stopped solve with KLU. Once the pmos stack's drain buses were reordered, the default solver also stopped the supply current run at ff_hot 68 us into its power-up, which KLU runs through, so the supply current bench solves with KLU too.
 
 vref through the supply step on the drawn core (open)
-   On the drawn core ``vref`` moves by 25 mV through the 200 mV step, against 8.8 mV on the schematic and the 10 mV of ``vref_step``. The step kicks ``va`` and ``vb`` together by about 30 mV instead of 4 mV, and by about 4 mV apart, because the extraction gives ``va`` about 26 fF to vdd and ``vb`` 13 fF, and unequal capacitance to nets that follow the rail. The loop amplifies that difference. ``vref`` adds its own 14 fF to vdd and 20 fF to ``vb``. Reordering the pmos stack's drain buses so that ``va`` and ``vb`` lie side by side left the figure at 25.4 mV. On copies of the extraction, removing every capacitor between two nets brought it to 15.3 mV, and keeping only the capacitors to ground 10.4 mV, so layout alone is unlikely to meet the row. ``step_no_reset`` holds at 0.97 of the rail. The row stays in ``signoff/pending`` (``runs/attempts/vref_step_extracted.txt``).
+   On the drawn core ``vref`` moves by 25 mV through the 200 mV step, against 8.8 mV on the schematic and the 10 mV of ``vref_step``. The step kicks ``va`` and ``vb`` together by about 30 mV instead of 4 mV, and by about 4 mV apart, because the extraction gives ``va`` about 26 fF to vdd and ``vb`` 13 fF, and unequal capacitance to nets that follow the rail. The loop amplifies that difference. ``vref`` adds its own 14 fF to vdd and 20 fF to ``vb``. Reordering the pmos stack's drain buses so that ``va`` and ``vb`` lie side by side left the figure at 25.4 mV, and so did reordering the channel's trunks to keep ``vref`` away from the amplifier's output. On copies of the extraction, removing every capacitor between two nets brought it to 15.3 mV, and keeping only the capacitors to ground 10.4 mV, so layout alone is unlikely to meet the row. ``step_no_reset`` holds at 0.97 of the rail. The row stays in ``signoff/pending`` (``runs/attempts/vref_step_extracted.txt``).
 
 Simulation
 ----------
