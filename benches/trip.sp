@@ -8,7 +8,7 @@ creset rst_n 0 1p
 cgood rail_ok 0 100f
 
 * KLU, because the default sparse solver stopped on a time step too small in one seed's run at
-* ss_cold and in the slow run at ff_hot on the drawn core (Design failures, Drawn core).
+* ss_cold on the drawn core (Design failures, Drawn core).
 .option klu
 
 .control

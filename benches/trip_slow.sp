@@ -8,8 +8,8 @@ rsource source vdd 10
 creset rst_n 0 1p
 cgood rail_ok 0 100f
 
-* KLU, because the default sparse solver stopped on a time step too small in one seed's run at
-* ss_cold and in the slow run at ff_hot on the drawn core (Design failures, Drawn core).
+* KLU, because the default sparse solver stopped on a time step too small at ff_hot on the drawn
+* core (Design failures, Drawn core).
 .option klu
 
 .control

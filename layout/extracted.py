@@ -94,12 +94,16 @@ def fold(lines):
     return lines_out, len(ends)
 
 
+def npn(words):
+    return len(words) >= 6 and words[0][0] in "Xx" and words[5].lower() == "npn13g2"
+
+
 def self_heating_off(lines):
     """selft=0 on every npn13G2, which extraction drops."""
     out, count = [], 0
     for line in lines:
         words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and words[5].lower() == "npn13g2":
+        if npn(words):
             if not any(word.lower().startswith("selft=") for word in words):
                 line += " selft=0"
             elif not any(word.lower() == "selft=0" for word in words):
@@ -111,9 +115,8 @@ def self_heating_off(lines):
 
 def lacking_self_heating_off(lines):
     """The npn13G2 units that do not carry selft=0."""
-    return [line.split()[0] for line in lines
-            if len(line.split()) >= 6 and line.split()[0][0] in "Xx" and line.split()[5].lower() == "npn13g2"
-            and "selft=0" not in [word.lower() for word in line.split()]]
+    units = [line.split() for line in lines]
+    return [words[0] for words in units if npn(words) and "selft=0" not in [word.lower() for word in words]]
 
 
 def floating(lines):

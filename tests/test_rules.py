@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "layout" / "rules.py"
 DRAW = ROOT / "tests" / "draw.py"
-GARBLED = ROOT / "tests" / "cases" / "garbled.gds"
+GARBLED = ROOT / "tests" / "cases" / "garbled_layout.txt"
 
 ACTIV = (1, 0)
 PSD = (14, 0)
