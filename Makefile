@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE := circuit/refcore.spice circuit/bandgap.spice circuit/npn_array.spice circuit/refamp.spice
 
-.PHONY: test check signoff layout extracted rules characterise npn divider recorded dwell crossings mismatch_budget clean
+.PHONY: test check signoff layout extracted rules characterise npn divider recorded model_ramps loop_bare dwell crossings dip_depth mismatch_budget clean
 
 test: check rules signoff
 
@@ -37,8 +37,9 @@ build/extracted/refcore_folded.spice: build/extracted/refcore.spice layout/extra
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py build/layout/refcore.gds --top refcore
 
-characterise: signoff recorded
-	$(PYTHON) tools/datasheet.py build/signoff/chrono_warden doc/figures
+characterise: signoff recorded loop_bare
+	$(PYTHON) tools/datasheet.py build/signoff/chrono_warden runs doc/figures
+	$(PYTHON) tools/characteristics.py build/signoff/chrono_warden doc/characteristics.rst
 
 npn:
 	$(PYTHON) circuit/npn_array.py
@@ -51,6 +52,21 @@ recorded: dwell crossings
 
 dwell crossings:
 	$(PYTHON) tools/record.py $@
+
+# The model's falling threshold on ramps of 10 us to 10 ms at every corner, and the drawn core's on four
+model_ramps: extracted
+	$(PYTHON) tools/model_ramps.py
+
+# The shortest dip that asserts reset against its depth, on the drawn core
+dip_depth: extracted
+	$(PYTHON) tools/record.py $@
+
+# The reference loop with Rz as designed and shorted at every corner, on the schematic
+loop_bare: build/loop_bare/refamp_rz_shorted.spice
+	$(PYTHON) tools/loop_bare.py
+
+build/loop_bare/refamp_rz_shorted.spice: circuit/refamp.spice tools/bare.py
+	$(PYTHON) tools/bare.py $< $@
 
 # Sigma of the falling threshold on 50 seeds at tt, for the whole and for each group of devices
 mismatch_budget:

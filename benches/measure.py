@@ -220,6 +220,43 @@ def dips(table):
     return {"release_min_us": 1e6 * min(delays), "resets": len(delays)}
 
 
+def dip_depth(table, tolerance=5e-3):
+    """Widest dip that did not assert reset and the dip that did, in a train of dips of growing width.
+
+    Each dip runs from the rail's fall through the midpoint between the rail and the deck's level
+    column to its return. An assertion belongs to the last dip that began before it, and the first
+    one ends the search. Without an assertion the widest dip is the one that passed.
+    """
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    threshold = float(column(table, "threshold")[0])
+    level = float(column(table, "level")[0])
+    middle = 0.5 * (float(numpy.max(rail)) + level)
+    starts = crossings(time, rail, middle, "fall")
+    if not starts:
+        raise MeasureError("the rail does not dip")
+    dips = []
+    for start in starts:
+        stop = first_crossing(time, rail, middle, "rise", after=start)
+        if stop is None:
+            raise MeasureError(f"the dip at {1e6 * start:.1f} us does not end")
+        if abs(float(numpy.min(window(time, rail, start, stop)[1])) - level) > tolerance:
+            raise MeasureError(f"the dip at {1e6 * start:.1f} us does not reach {level:.3f} V")
+        dips.append((start, stop - start))
+    if value_at(time, reset, dips[0][0]) < 0.9:
+        return {}
+    figures = {"vfall": threshold, "depth_mv": 1e3 * (threshold - level)}
+    asserted = first_crossing(time, reset, HALF, "fall", after=dips[0][0])
+    passed = dips
+    if asserted is not None:
+        index = max(k for k, (start, _) in enumerate(dips) if start <= asserted)
+        figures["asserted_us"] = 1e6 * dips[index][1]
+        passed = dips[:index]
+    if passed:
+        figures["passed_us"] = 1e6 * max(width for _, width in passed)
+    return figures
+
+
 def dwell(table, levels, start, length):
     """Highest reset through each dwell of the rail on the way up; dwells follow each other from `start`."""
     time, rail = column(table, "time"), column(table, "v(vdd)")
@@ -250,11 +287,19 @@ def late(table, start=None):
     return figures
 
 
+NAND_INPUTS = {"ok": "ok_min_frac", "qual": "qual_min_frac", "ready": "ready_min_frac"}
+
+
 def step(table, down, up, settle=50e-6):
-    """Lowest reset from release to the end of the run, and the reference's largest excursion through the step."""
+    """Lowest reset from release to the end of the run, and the reference's largest excursion through the step.
+
+    The lowest of each of the NAND's inputs (ok, the qualifier and the ready flag) from the release
+    to the end of the run comes with them, since a short low on any of them is a full reset.
+    """
     time, rail = column(table, "time"), column(table, "v(vdd)")
     reset = fraction(rail, column(table, "v(rst_n)"))
     reference = column(table, "vref")
+    inputs = {figure: fraction(rail, column(table, name)) for name, figure in NAND_INPUTS.items()}
     if value_at(time, reset, down) < 0.9:
         return {}
     released = first_crossing(time, reset, HALF, "rise")
@@ -264,6 +309,8 @@ def step(table, down, up, settle=50e-6):
     before = value_at(time, reference, down - 1e-6)
     excursion = window(time, reference, down, min(up + settle, time[-1]))[1] - before
     figures["vref_dev_mv"] = 1e3 * float(numpy.max(numpy.abs(excursion)))
+    for figure, signal in inputs.items():
+        figures[figure] = float(numpy.min(window(time, signal, released, time[-1])[1]))
     return figures
 
 
@@ -334,7 +381,7 @@ def loop(voltage_table, current_table, supply_table, at=1e6):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "dwell", "late", "step", "supply", "loop"))
+    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "dip_depth", "dwell", "late", "step", "supply", "loop"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--down", type=float)
     parser.add_argument("--up", type=float)
@@ -363,6 +410,8 @@ def main(arguments=None):
             figures = held(table())
         elif options.bench == "dip":
             figures = dips(table())
+        elif options.bench == "dip_depth":
+            figures = dip_depth(table())
         elif options.bench == "dwell":
             figures = dwell(table(), (2.0, 2.2, 2.4), *needed("start", "length"))
         elif options.bench == "late":

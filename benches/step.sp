@@ -9,11 +9,14 @@ creset rst_n 0 1p
 cgood rail_ok 0 100f
 
 .control
-save v(vdd) v(rst_n) v(rail_ok) v(xdut.vref)
+save v(vdd) v(rst_n) v(rail_ok) v(xdut.vref) v(xdut.ok) v(xdut.xtimer.qual) v(xdut.xtimer.ready)
 tran 0.1u 1.2m 0 0.5u
 let vref = v(xdut.vref)
+let ok = v(xdut.ok)
+let qual = v(xdut.xtimer.qual)
+let ready = v(xdut.xtimer.ready)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) vref
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) vref ok qual ready
 .endc
 .end

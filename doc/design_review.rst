@@ -64,7 +64,7 @@ First review
      - The 3.6 V rail at ff_hot exceeds the kit's 3.3 V rating of the sg13_hv gate.
      - serious, fixed in part
      - Rated lengths on every device whose gate or drain swings with the rail. There is no higher-rated device in the kit, so no clamp is added.
-     - Not built yet: the bench that prints the largest gate and drain voltages at ff_hot.
+     - The ``stress`` bench prints the largest voltage across each pair of terminals of any sg13_hv device through a power-up, a fall and the step (``signoff sim signoff/chrono_warden.toml stress --corner ff_hot``). The datasheet states the figures against the rating (Device voltages).
    * - 11
      - A plain Schmitt trigger on a slowly charging C_T conducts microamps for about 200 us around each release.
      - serious
@@ -148,13 +148,13 @@ The changed plan (Architecture, Changes to the plan) was reviewed against the sp
    * - 21
      - With the output gated by the request, a glitch of about 0.1 us on the qualifier or the ready flag becomes a full reset, where C_T used to absorb it.
      - minor
-     - None yet, because no such glitch has been seen. The step bench does not yet print the NAND's inputs.
-     - ``step_no_reset`` at every corner. Printing the NAND inputs through the step is not built yet and is listed in ``signoff/pending``.
+     - None, because no such glitch has been seen. The step bench prints the lowest of each NAND input as a share of the rail, and the lowest is the qualifier at 0.943 of the rail.
+     - ``step_no_reset`` at every corner, and the step bench's ``ok_min_frac``, ``qual_min_frac`` and ``ready_min_frac``, given in the datasheet (NAND inputs through the step).
    * - 22
      - The ratio is now selected by the reset state, so a model whose hysteresis sits in the comparator trips 61 mV lower on a fall within the release delay.
      - minor
-     - The model is not built yet. Its hysteresis state belongs in the timer.
-     - ``model_agreement``, not built yet.
+     - The model's divider ratio follows its reset state, which the timer's release sets, and not the comparator.
+     - ``model_agreement`` and ``model_vfall`` at every corner, and the planted fault ``divider_segment_misjoined_model``, which moves the model's threshold with the transistors'.
 
 Review of the first circuit
 ---------------------------
@@ -199,7 +199,7 @@ The first circuit met every row at the three corners on the schematic. It was th
      - With Rz shorted the phase margin was still 72.5 to 74.5 deg, so an Rz-shorted fault failed no row.
      - moderate
      - The second stage keeps its balance. The loop with and without Rz is recorded at every corner, and another compensation slip is planted.
-     - The planted fault with Rz's body on vss, which moves ``vref`` by about 100 mV through the step and fails ``step_no_reset`` at every corner. The loop figures with and without Rz in the architecture.
+     - The planted fault with Rz's body on vss, which moves ``vref`` by about 100 mV through the step and fails ``step_no_reset`` at every corner. The loop with and without Rz at every corner on the schematic (``make loop_bare``, ``runs/loop_bare.txt``), drawn in the datasheet.
 
 Fourth review
 -------------

@@ -206,6 +206,93 @@ def test_dips_without_a_reset_print_nothing(tmp_path):
     assert measure.dips(table) == {}
 
 
+# Dip against depth
+
+def dip_depth_table(tmp_path, widths, asserted=None, lag=1e-6, level=2.85, bottom=None, release=200e-6):
+    """Dips to `level` every 50 us from 300 us, with 10 ns edges; reset falls `lag` after dip `asserted` begins."""
+    time = numpy.linspace(0, 300e-6 + 50e-6 * len(widths) + 50e-6, 50001)
+    points, values = [0, 10e-6], [0, 3.3]
+    starts = []
+    for index, width in enumerate(widths):
+        start = 300e-6 + 50e-6 * index
+        starts.append(start)
+        points += [start, start + 10e-9, start + width, start + width + 10e-9]
+        values += [3.3, level if bottom is None else bottom, level if bottom is None else bottom, 3.3]
+    points.append(time[-1])
+    values.append(3.3)
+    time = numpy.union1d(numpy.round(time, 12), numpy.round(points, 12))
+    rail = numpy.interp(time, points, values)
+    reset = pulse(time, release, 1.0)
+    if asserted is not None:
+        reset = reset * (time < starts[asserted] + lag)
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset,
+                                          "threshold": numpy.full_like(time, 2.90), "level": numpy.full_like(time, level)})
+
+
+def test_dip_depth_known_answer(tmp_path):
+    figures = measure.dip_depth(dip_depth_table(tmp_path, [0.5e-6, 1e-6, 2e-6, 5e-6], asserted=2))
+    assert figures["asserted_us"] == pytest.approx(2.0, abs=0.02)
+    assert figures["passed_us"] == pytest.approx(1.0, abs=0.02)
+    assert figures["vfall"] == pytest.approx(2.90)
+    assert figures["depth_mv"] == pytest.approx(50.0)
+
+
+def test_dip_depth_counts_a_late_assertion_to_its_dip(tmp_path):
+    # reset falls 8 us after a 2 us dip began, long after the rail came back
+    figures = measure.dip_depth(dip_depth_table(tmp_path, [0.5e-6, 1e-6, 2e-6, 5e-6], asserted=2, lag=8e-6))
+    assert figures["asserted_us"] == pytest.approx(2.0, abs=0.02)
+    assert figures["passed_us"] == pytest.approx(1.0, abs=0.02)
+
+
+@pytest.mark.parametrize("widths", [[0.5e-6, 1e-6, 2e-6], [1e-6, 0.5e-6, 2e-6]])
+def test_dip_depth_takes_the_widest_that_passed(tmp_path, widths):
+    figures = measure.dip_depth(dip_depth_table(tmp_path, widths, asserted=2))
+    assert figures["passed_us"] == pytest.approx(1.0, abs=0.02)
+    assert figures["asserted_us"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_dip_depth_without_an_assertion(tmp_path):
+    figures = measure.dip_depth(dip_depth_table(tmp_path, [0.5e-6, 1e-6, 2e-6, 5e-6]))
+    assert figures["passed_us"] == pytest.approx(5.0, abs=0.02)
+    assert "asserted_us" not in figures
+
+
+def test_dip_depth_when_the_first_dip_asserts(tmp_path):
+    figures = measure.dip_depth(dip_depth_table(tmp_path, [0.5e-6, 1e-6, 2e-6], asserted=0))
+    assert figures["asserted_us"] == pytest.approx(0.5, abs=0.02)
+    assert "passed_us" not in figures
+
+
+def test_dip_depth_needs_a_release_first(tmp_path):
+    assert measure.dip_depth(dip_depth_table(tmp_path, [0.5e-6, 1e-6], release=320e-6)) == {}
+
+
+def test_dip_depth_fails_on_a_dip_to_the_wrong_level(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.dip_depth(dip_depth_table(tmp_path, [0.5e-6, 1e-6], bottom=2.80))
+
+
+@pytest.mark.parametrize("name", ["threshold", "level", "v(rst_n)"])
+def test_dip_depth_fails_without_a_column(tmp_path, name):
+    table = dip_depth_table(tmp_path, [0.5e-6, 1e-6], asserted=1)
+    del table[name]
+    with pytest.raises(measure.MeasureError):
+        measure.dip_depth(table)
+
+
+def test_dip_depth_fails_without_dips(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.dip_depth(dip_depth_table(tmp_path, []))
+
+
+def test_dip_depth_on_the_command_line(tmp_path, capsys):
+    dip_depth_table(tmp_path, [0.5e-6, 1e-6, 2e-6], asserted=1)
+    assert measure.main(["dip_depth", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["asserted_us"]) == pytest.approx(1.0, abs=0.02)
+    assert float(printed["passed_us"]) == pytest.approx(0.5, abs=0.02)
+
+
 # Recorded cases
 
 def dwell_table(tmp_path, heights):
@@ -257,7 +344,7 @@ def test_late_fall_holds_a_low_reset(tmp_path):
 
 # Step
 
-def step_table(tmp_path, dips):
+def step_table(tmp_path, dips, inputs=()):
     time = numpy.linspace(0, 1e-3, 100001)
     rail = numpy.interp(time, [0, 10e-6, 400e-6, 400.01e-6, 450e-6, 450.01e-6, 1e-3], [0, 3.3, 3.3, 3.1, 3.1, 3.3, 3.3])
     reference = numpy.full_like(time, 0.6)
@@ -265,7 +352,13 @@ def step_table(tmp_path, dips):
     for start, depth, excursion in dips:
         reset -= depth * pulse(time, start, start + 1e-6)
         reference += excursion * pulse(time, start, start + 1e-6)
-    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "vref": reference})
+    # the NAND's inputs rise at 20 to 40 us, long before the release
+    levels = {name: pulse(time, rise, 1.0) for name, rise in (("ok", 40e-6), ("qual", 20e-6), ("ready", 30e-6))}
+    for name, start, depth in inputs:
+        levels[name] = levels[name] - depth * pulse(time, start, start + 0.1e-6)
+    columns = {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset, "vref": reference}
+    columns.update({name: rail * level for name, level in levels.items()})
+    return write(tmp_path / "waves.txt", columns)
 
 
 @pytest.mark.parametrize("dips", [[(401e-6, 0.05, 0.004), (451e-6, 0.4, -0.009)], [(401e-6, 0.4, -0.009), (451e-6, 0.05, 0.004)]])
@@ -273,6 +366,36 @@ def test_step_takes_the_worst_of_both_edges(tmp_path, dips):
     figures = measure.step(step_table(tmp_path, dips), 400e-6, 450e-6)
     assert figures["rst_min_frac"] == pytest.approx(0.6, abs=1e-3)
     assert figures["vref_dev_mv"] == pytest.approx(9.0, abs=0.01)
+    assert [figures["ok_min_frac"], figures["qual_min_frac"], figures["ready_min_frac"]] == pytest.approx([1.0, 1.0, 1.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_takes_each_nand_input_apart(tmp_path, order):
+    # 0.1 us glitches on the step's edges, unequal and in both orders
+    glitches = [("ok", 400.02e-6, 0.2), ("ok", 450.02e-6, 0.05), ("qual", 400.5e-6, 0.6), ("ready", 451e-6, 0.3)]
+    if order < 0:
+        glitches = [("ok", 400.02e-6, 0.05), ("ok", 450.02e-6, 0.2), ("qual", 400.5e-6, 0.6), ("ready", 451e-6, 0.3)]
+    figures = measure.step(step_table(tmp_path, [], glitches), 400e-6, 450e-6)
+    assert figures["ok_min_frac"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["qual_min_frac"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["ready_min_frac"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["rst_min_frac"] == pytest.approx(1.0)
+
+
+def test_step_watches_the_nand_inputs_from_the_release(tmp_path):
+    # a low on the qualifier 100 us before the release is not part of the step
+    figures = measure.step(step_table(tmp_path, [], [("qual", 100e-6, 0.9)]), 400e-6, 450e-6)
+    assert figures["qual_min_frac"] == pytest.approx(1.0)
+    figures = measure.step(step_table(tmp_path, [], [("qual", 201e-6, 0.9)]), 400e-6, 450e-6)
+    assert figures["qual_min_frac"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["ok", "qual", "ready"])
+def test_step_fails_without_a_nand_input(tmp_path, name):
+    table = step_table(tmp_path, [])
+    del table[name]
+    with pytest.raises(measure.MeasureError):
+        measure.step(table, 400e-6, 450e-6)
 
 
 # Supply

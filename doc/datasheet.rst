@@ -1,0 +1,286 @@
+chrono-warden datasheet
+=======================
+
+chrono-warden is a brown-out and power-on reset macro on IHP SG13G2 for the always-on 3.3 V rail of an optical-link transceiver. It holds the active-low reset ``rst_n`` low through power-up from 1.2 V, releases it 80 to 320 us after the rail rises through its threshold, and asserts it again within 10 us when the rail falls through 2.90 V. It draws about 1.2 uA from the rail it watches.
+
+A sub-1 V current-mode bandgap on 64 and 512 npn13G2 units makes a 0.60 V reference. Its two-stage amplifier is compensated by a Miller capacitor of 2 pF in series with a nulling resistor of 1.7 MΩ. The resistor moves the amplifier's right-half-plane zero into the left half-plane, which keeps the reference from ringing when the supply steps. An rhigh divider scales the rail onto the reference, and a continuous-time comparator decides whether the rail is good. A current-starved timer charges a MIM capacitor from a copy of the bandgap current while the comparator, a coarse rail qualifier and the bandgap's ready flag all say so, and releases ``rst_n`` when the capacitor reaches the reference. While reset is asserted the divider switches to its rising ratio, which gives about 56 mV of static hysteresis at the rail. Every device runs from the monitored rail, and there is no standard-cell logic.
+
+The reference core (bandgap, amplifier, Miller capacitor and nulling resistor) is drawn and extracted. Unless a figure says otherwise, it comes from the sign-off run ``signoff run signoff/chrono_warden.toml``, in which the reference core is its extracted layout and the other blocks are schematics with junction areas and estimated wire loads.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``
+     - supply
+     - Monitored always-on rail, and the macro's only supply
+   * - ``vss``
+     - supply
+     - Ground
+   * - ``rst_n``
+     - output
+     - Active-low reset, rail to rail, for a load of up to 1 pF
+   * - ``rail_ok``
+     - output
+     - Buffered decision of the comparator, high while the tap lies above the reference, for a load of up to 100 fF. It is not qualified by the power-up sequence (Known limits).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Rail in operation
+     - 3.0
+     - 3.6
+     - V
+   * - Rail over which ``rst_n`` is held low on power-up
+     - 1.2
+     - threshold
+     - V
+   * - Temperature
+     - 0
+     - 70
+     - C
+   * - Load on ``rst_n``
+     -
+     - 1
+     - pF
+   * - Load on ``rail_ok``
+     -
+     - 100
+     - fF
+
+The corners of the sign-off are tt (3.3 V, 27 C), ss_cold (ss MOS, 3.0 V, 0 C, worst-case resistors, capacitors and bipolars) and ff_hot (ff MOS, 3.6 V, 70 C, best-case ones). The mismatch rows run ten fixed seeds at each corner.
+
+Operation
+---------
+
+On power-up the timer's discharge holds the timing capacitor C_T empty and ``rst_n`` low while the rail is below the qualifier's level of about 2.5 V, while the bandgap has not started, and while the rail is below the rising threshold. Once all three are good, C_T (2.0 pF) charges from a 10 nA copy of the bandgap current, and ``rst_n`` rises when C_T reaches ``vref``, about 120 us of charge after the start. After a 10 us power-up the start of the bias and the reference adds about 80 us more. The rising threshold lies about 60 mV above the falling threshold, near 2.95 V, so the macro releases on a 3.0 V rail.
+
+When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 5 to 8 us sets the assertion time. A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
+
+Electrical characteristics
+--------------------------
+
+The table gives the least, nominal and greatest value of each figure over the three corners and, for the threshold rows, the ten fixed seeds at each corner. The typical column is the tt corner without mismatch, and it is empty where the sign-off runs a figure only with mismatch. The limits are the specification's, or the project's own where the specification gives none.
+
+.. include:: characteristics.rst
+
+Further figures of the reference loop from the same run, which have no limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Unity-gain frequency of the reference loop
+     - 8.2 kHz
+     - 7.1 kHz
+     - 10.3 kHz
+   * - Supply ripple at ``pgate``, (vdd − pgate)/vdd at 1 MHz
+     - −33 dB
+     - −33 dB
+     - −33 dB
+
+Curves
+------
+
+Power-up
+   The rail rises from 0 V in 10 us, 1 ms and 10 ms. ``rst_n`` stays low from the moment the rail passes 1.2 V until the release.
+
+   .. image:: figures/powerup.png
+
+Trip point against the ramp
+   The falling threshold against the duration of a fall from 3.3 V to 2.6 V, from 10 us to 10 ms, from the behavioural model at each corner, with the drawn core's figure at four of the ramps (``make model_ramps``, ``runs/model_ramps.txt``). On fast falls the comparator's lag lowers the threshold at which ``rst_n`` falls.
+
+   .. image:: figures/trip_ramp.png
+
+Reference loop with and without Rz
+   Loop gain and phase at each corner on the schematic, with Rz as designed and with Rz shorted (``make loop_bare``, ``runs/loop_bare.txt``), and the drawn core's loop at tt from the sign-off run. Rz buys 11.3 to 11.6 degrees of phase margin, and without it the margin at ff_hot is 54.1 degrees on the schematic, under the 55 degree limit.
+
+   .. image:: figures/loop.png
+
+The 200 mV supply step
+   The rail steps from 3.3 V to 3.1 V and back with 10 ns edges. ``rst_n`` does not move, and ``vref`` moves by 25 mV on the drawn core (Known limits).
+
+   .. image:: figures/step.png
+
+Shortest dip that asserts reset
+   The shortest dip of the rail below the falling threshold that asserts reset, against the dip's depth, at each corner on the drawn core (``make dip_depth``, ``runs/dip_depth.txt``). Shallow dips must last longer, because the comparator's overdrive is smaller, and the curve moves with the corner.
+
+   .. image:: figures/dip_depth.png
+
+Trip ramp
+   The ``trip`` bench at tt, 1 ms ramps between 3.3 V and 2.6 V.
+
+   .. image:: figures/trip.png
+
+Device voltages
+---------------
+
+The kit rates the sg13_hv gate for 3.3 V, and the rail reaches 3.6 V at ff_hot. Every device whose gate or drain swings with the rail has at least the rated length, and the kit has no device rated higher. The ``stress`` bench runs the whole macro through a 10 us power-up, a 1 V/us fall to 2.7 V and back, and the 200 mV step, and prints the largest voltage across each pair of terminals of any sg13_hv device (``signoff sim signoff/chrono_warden.toml stress --corner ff_hot`` and ``--corner tt``, drawn core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Voltage
+     - ff_hot
+     - Device at ff_hot
+     - tt
+   * - Gate to source
+     - 3.65 V
+     - ``xtimer.xoutn2``
+     - 3.34 V
+   * - Gate to drain
+     - 3.66 V
+     - ``xtimer.xbufp``
+     - 3.35 V
+   * - Drain to source
+     - 4.41 V
+     - ``xbias.xpullup``
+     - 4.17 V
+   * - Bulk to source
+     - 3.56 V
+     - ``xtimer.xrelsp2``
+     - 3.26 V
+
+NAND inputs through the step
+----------------------------
+
+A glitch on any input of the timer's discharge NAND becomes a full reset, because the request gates the output stage directly. The ``step`` bench prints the lowest of each input as a share of the rail from the release to the end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator decision ``ok``
+     - 0.999
+     - 0.999
+     - 0.999
+   * - Rail qualifier
+     - 0.943
+     - 0.943
+     - 0.944
+   * - Ready flag
+     - 0.993
+     - 0.993
+     - 0.993
+
+Behavioural model
+-----------------
+
+``model/chrono_warden.va`` is a Verilog-A model of the macro for OpenVAF, with the macro's ports, for chip-level simulation in place of the transistors. It uses no events. Each state is an internal node integrated in time and each decision a steep but smooth function, so ngspice and other simulators that load OSDI run it with ordinary time steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Model
+   * - Reference
+     - vref = vref_nominal + vref_slope (vdd − rail_nominal)
+   * - Divider tap
+     - tap = vdd (ratio_fall + (ratio_rise − ratio_fall) asserted)
+   * - Comparator
+     - lag dx/dt = tap − vref − offset − x, and ``ok`` a steep function of x
+   * - Rail qualifier
+     - a steep function of vdd − qualifier_level
+   * - Timer
+     - C_T dv/dt = iref while ``ok`` and the qualifier are high, and C_T is emptied otherwise
+   * - Reset state
+     - ``asserted`` falls to 0 once C_T reaches vref and rises to 1 whenever ``ok`` or the qualifier falls
+   * - Outputs
+     - ``rst_n`` and ``rail_ok`` driven to the rail or to vss through 10 kΩ
+
+The hysteresis is the loop from ``ok`` through the reset state to the divider's ratio and back to the comparator, as in the transistors, where the divider's switch follows the reset state rather than the comparator.
+
+The ``model`` bench fits every parameter at each corner from block benches of the transistors (the reference core with its bias, the divider, the comparator and the timer), runs the ``trip`` ramp on the model and on the whole macro, and prints both falling thresholds. Its figures in the sign-off run are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vref_nominal at 2.9 V
+     - 0.5979 V
+     - 0.6008 V
+     - 0.5956 V
+   * - vref_slope
+     - −0.26 mV/V
+     - −0.12 mV/V
+     - −0.62 mV/V
+   * - ratio_fall, ratio_rise
+     - 0.20690, 0.20301
+     - 0.20690, 0.20300
+     - 0.20690, 0.20303
+   * - Comparator offset and lag
+     - −0.11 mV, 6.8 us
+     - −0.09 mV, 8.2 us
+     - −0.15 mV, 5.2 us
+   * - qualifier_level
+     - 2.52 V
+     - 2.56 V
+     - 2.51 V
+   * - iref, C_T
+     - 10.05 nA, 2.05 pF
+     - 9.37 nA, 2.25 pF
+     - 10.78 nA, 1.85 pF
+   * - Falling threshold, model
+     - 2.8845 V
+     - 2.8977 V
+     - 2.8744 V
+   * - Falling threshold, drawn core
+     - 2.8850 V
+     - 2.8987 V
+     - 2.8744 V
+   * - Difference
+     - 0.56 mV
+     - 1.05 mV
+     - 0.08 mV
+   * - Rising threshold, model and drawn core
+     - 2.949, 2.945 V
+     - 2.965, 2.961 V
+     - 2.936, 2.933 V
+   * - Release delay, model and drawn core
+     - 128, 139 us
+     - 152, 163 us
+     - 107, 117 us
+
+To use the model, compile it with ``openvaf model/chrono_warden.va``, load the result in ngspice with ``pre_osdi`` (or ``osdi`` in the start-up file), instantiate it as ``N<name> vdd vss rst_n rail_ok <card>`` and give its ``.model`` card the parameters of the corner, which the ``model`` bench writes to ``model_parameters.txt`` in its run folder. The model holds ``rst_n`` low below the qualifier's level and through the release delay, as the transistors do. Its release delay on the trip ramp is 10 to 11 us shorter than the transistors', which also take time to pass the C_T comparator and the Schmitt trigger. It does not model the start-up time of the bias and the reference, which adds about 80 us after a 10 us power-up, nor the supply current or the reference's response to fast supply edges, so it cannot stand in for the ``step`` bench.
+
+Layout
+------
+
+The reference core is 465.5 × 327.1 um, 0.152 mm², and ``signoff run signoff/refcore.toml`` finds it clean in the kit's DRC deck and matched by LVS. The blocks outside it are schematics, so the macro's area is not known yet.
+
+.. image:: figures/refcore_layout.png
+
+Known limits
+------------
+
+These are open and stand in ``signoff/pending`` with their reasons.
+
+- The 200 mV step moves ``vref`` by 25.2 to 25.5 mV on the drawn core, against 10 mV of the project's own limit and 8.7 to 9.0 mV on the schematic. The extraction couples the amplifier's inputs unequally to the rail. No reset fires, since ``rst_n`` stays at 0.97 of the rail or more.
+- The highest rising threshold of the thirty fixed seeds is 3.003 V at ss_cold on the drawn core, 3 mV over the bottom of the operating range, so such a part would not release on a rail held at exactly 3.0 V.
+- The falling threshold misses the stretch window of ±50 mV on one of the thirty seeds.
+- The rail reaches 3.6 V at ff_hot, above the kit's 3.3 V rating of the sg13_hv gate (Device voltages).
+- ``rail_ok`` can be high during power-up while ``rst_n`` is held low, for example from 9 to 57 us into a 10 us power-up at tt, because it follows the comparator before the reference has settled. Use ``rst_n`` as the power-good signal.
+- A DC operating point of the whole macro does not converge at every corner, so a chip-level simulation with the transistors should start from a power-up transient. The model has no such limit.
+- Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small, and the release after a 100 us power-up at ss_cold exceeds 320 us (Design review, Review of the drawn core, D5, D8 and D9).
+- At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).

@@ -76,7 +76,7 @@ Two rows are missed on the drawn core and stand in `signoff/pending`. The step m
 
 The benches read the bandgap branch current through its copy `iref`, as the current that the timer or the `op` bench's copy of the timer's clamp takes from it, times the drawn ratio of the branch to the copy. The branch's own devices lie inside the reference core and keep no names once it is extracted. The 0.5 um wide copy carries more than its drawn share, so this reading lies 11 to 16 % above the current in R3 on the schematic.
 
-The planted faults are caught by the sign-off runs. `tests/faults/rz_body_on_vss.patch` wires the well tie under the nulling resistor to vss in the layout and the schematic, which pulls `rst_n` to 0 through the step and fails `step_no_reset` at every corner. `tests/faults/npn_ring_wired.patch` draws and wires the top row and right column of the npn array's dummy ring as Q2 units, which the LVS of `signoff/refcore.toml` finds as 561 Q2 emitters against 512.
+The planted faults are caught by the sign-off runs. `tests/faults/rz_body_on_vss.patch` wires the well tie under the nulling resistor to vss in the layout and the schematic, which pulls `rst_n` to 0 through the step and fails `step_no_reset` at every corner. `tests/faults/npn_ring_wired.patch` draws and wires the top row and right column of the npn array's dummy ring as Q2 units, which the LVS of `signoff/refcore.toml` finds as 561 Q2 emitters against 512. `tests/faults/divider_segment_misjoined.patch` joins one unit of the divider's top leg to the wrong node of the string, which leaves the top leg ten units short. It is planted twice. On the transistors it lowers the falling threshold to 2.743 V at tt and fails `function_tt`, and the model, whose divider ratios are fitted again from the faulted block, trips at 2.742 V and fails `model_vfall` (`signoff sim` of `trip` and `model` at tt on a patched copy).
 
 The recorded long cases (`make recorded`) are in `runs/` and ran on the schematic before the core was drawn. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up (`runs/dwell.txt`) hold `rst_n` below a hundred-thousandth of the rail at every corner. The crossings of the specification's ranges (`runs/crossings.txt`, second revision) meet every row of their benches except three cases, which stand in `signoff/pending`: the assertion takes 10.57 us at ss MOS, 3.6 V and 0 C with worst-case passives, the trip run at ss MOS with best-case passives stops on a time step too small, and the DC solve of the `op` bench fails at two of the four crossings. The falling threshold's mismatch budget on 50 seeds at tt (`make mismatch_budget`, schematic) is in `runs/mismatch_budget.txt`. The whole gives a sigma of 20.0 mV, against 10.2 mV for the npn array alone, 7.0 mV for the bandgap mirrors, 6.8 mV for the amplifier's load mirror, 6.2 mV for the divider, 6.1 mV for the amplifier's input pair, 5.9 mV for its folding sinks, 4.7 mV for the comparator and 1.7 mV for the bandgap resistors. The curves in `doc/figures/` other than the layout are drawn by `tools/datasheet.py` from the schematic sign-off run of the second revision.
 
@@ -133,7 +133,10 @@ python3 -m pip install numpy pytest && make test
 | `make test` | `make check`, `make rules` and `make signoff` |
 | `make recorded` | The long cases outside CI: dwells at 2.0, 2.2 and 2.4 V on the way up at every corner, and the crossings of the specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, each process against the other extreme of the passives), written to `runs/` |
 | `make mismatch_budget` | The falling threshold's sigma on 50 fixed seeds at tt, for the whole and for each group of devices alone, written to `runs/mismatch_budget.txt` |
-| `make characterise` | `make signoff` and `make recorded`, then the datasheet curves in `doc/figures/` |
+| `make characterise` | `make signoff`, `make recorded` and `make loop_bare`, then the datasheet curves in `doc/figures/` and the table of electrical characteristics, `doc/characteristics.rst` |
+| `make model_ramps` | The model's falling threshold on falls of 10 us to 10 ms at every corner, with the drawn core's at four of them, written to `runs/model_ramps.txt` |
+| `make dip_depth` | The shortest dip that asserts reset against its depth at every corner on the drawn core, written to `runs/dip_depth.txt` |
+| `make loop_bare` | The reference loop at every corner on the schematic, as designed and with Rz shorted, written to `runs/loop_bare.txt` |
 | `make npn`, `make divider` | Regenerate the npn array and the divider string from their scripts |
 | `make rules` | LU.b and the wide-line spacing rules on the drawn reference core (see Layout rules) |
 
@@ -142,12 +145,13 @@ python3 -m pip install numpy pytest && make test
 | Folder | Contents |
 |---|---|
 | `circuit/` | One subcircuit a block, and the scripts that type out the npn array and the divider |
-| `benches/` | ngspice decks, their measurement code (`measure.py`) and the hand calculation of the loop (`handcalc.py`) |
+| `model/` | The Verilog-A behavioural model |
+| `benches/` | ngspice decks, their measurement code (`measure.py`), the hand calculation of the loop (`handcalc.py`), the model's fit and comparison (`model.py`) and the device voltage bench (`stress.py`) |
 | `layout/` | The KLayout script that draws the reference core, the extraction's configuration and the script that folds its resistor bodies, and the script that measures LU.b and the wide-line spacing rules on a drawn layout |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `runs/` | The configurations and results of the recorded long cases and of the mismatch budget |
 | `tests/` | Tests of the measurement, budget, layout rule and extraction code, the planted faults in `tests/faults/`, and the test inputs in `tests/cases/` |
-| `tools/` | The scripts of the recorded cases, the mismatch budget and the datasheet curves |
-| `doc/` | Architecture, layout of the reference core, design review, design failures and the datasheet curves |
+| `tools/` | The scripts of the recorded cases, the mismatch budget, the datasheet curves and the table of electrical characteristics |
+| `doc/` | Datasheet, behavioural model, architecture, layout of the reference core, design review and design failures |
 
 The reference for the hand calculation is the worked solution Miller Compensation of a Two-Pole Op Amp (Advanced Electronics national examination, December 2018, Question 3), steps 3 to 7.
