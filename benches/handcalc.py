@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy
@@ -239,19 +238,6 @@ def decks(header, netlist, schematic, loop_bench):
     return point, loop
 
 
-def simulate(folder, name, text):
-    """Runs one deck in the folder and returns what ngspice printed; a failed run raises."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout:
-        raise measure.MeasureError(f"ngspice failed; see {name}.log")
-    return result.stdout
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -267,11 +253,11 @@ def main():
         with open(schematic, "w") as handle:
             handle.write(schematic_core(text))
         point_deck, loop_deck = decks(header, netlist, schematic, loop_bench)
-        point = read_point(simulate(folder, "operating_point", point_deck))
+        point = read_point(measure.simulate(folder, "operating_point", point_deck))
         missing = [name for name, _ in probes() if name not in point]
         if missing:
             raise measure.MeasureError(f"the operating point lacks {', '.join(missing[:4])}")
-        simulate(folder, "loop_gain", loop_deck)
+        measure.simulate(folder, "loop_gain", loop_deck)
         voltage = measure.read_table(os.path.join(folder, "voltage.txt"))
         current = measure.read_table(os.path.join(folder, "current.txt"))
         frequency = numpy.real(voltage["frequency"])

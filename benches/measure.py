@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import subprocess
 import sys
 
 import numpy
@@ -54,6 +55,19 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"the table has no column {name}")
     return table[name]
+
+
+def simulate(folder, name, text):
+    """Runs a deck with ngspice in the folder and returns what it printed; a failed run raises."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise MeasureError(f"ngspice failed; see {name}.log")
+    return result.stdout
 
 
 # Waveform primitives
@@ -118,17 +132,22 @@ def fraction(rail, signal):
 HALF = 0.5
 
 
-def rising_crossing(table, released):
+def rising_crossing(table, released, band=0.01):
     """When the rail passed the static rising threshold that was in force up to the release.
 
     The threshold is the settled vref over the tap's share of the rail, both read 1 us before the
     release while the rising ratio still applies, so the comparator's lag counts in the delay.
+    The crossing is the first one after the rail was last `band` below the threshold, because
+    the comparator's own flip dips the rail by a few millivolts through the source resistance.
     """
     time, rail = column(table, "time"), column(table, "v(vdd)")
     before = released - 1e-6
     share = value_at(time, column(table, "tap"), before) / value_at(time, rail, before)
     threshold = value_at(time, column(table, "vref"), before) / share
-    return last_crossing(time, rail, threshold, "rise", before=released)
+    low = numpy.nonzero((rail < threshold - band) & (time < released))[0]
+    if not len(low):
+        return None
+    return first_crossing(time, rail, threshold, "rise", after=time[low[-1]], before=released)
 
 
 def trip(table, down, up):

@@ -1,7 +1,6 @@
 """Largest gate, drain and bulk voltages of every sg13_hv device of the macro, through power-up, fall and step."""
 
 import os
-import subprocess
 import sys
 
 import numpy
@@ -206,17 +205,6 @@ wrdata stress.txt {saved}
 """
 
 
-def simulate(folder, text):
-    path = os.path.join(folder, "stress.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "stress.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout or "Error" in result.stderr:
-        raise StressError("ngspice failed; see stress.log")
-
-
 def report(figures, places):
     """One line a figure with its device and time, kept free of "name = value" so that it is not read as a figure."""
     return "".join(f"{figure}: {value:.4f} V on {places[figure][0]} at {1e6 * places[figure][1]:.3f} us\n"
@@ -237,7 +225,7 @@ def main():
                 read_circuits(handle.read(), circuits)
         found = devices(circuits)
         vectors = ["vdd", "rst_n"] + [node for node in nodes_of(found) if node not in ("vdd", "rst_n")]
-        simulate(folder, deck(header, netlist, vectors))
+        measure.simulate(folder, "stress", deck(header, netlist, vectors))
         table = measure.read_table(os.path.join(folder, "stress.txt"))
         released(table, (FALL_START - 1e-6, STEP_START - 1e-6))
         figures, places = worst(found, table)

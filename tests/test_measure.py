@@ -103,6 +103,15 @@ def test_trip_release_counts_from_the_static_threshold(tmp_path):
     assert figures["release_us"] == pytest.approx(170 + 20 / 0.7, abs=1)
 
 
+def test_trip_release_passes_over_a_dip_of_the_rail_at_the_flip(tmp_path):
+    table = trip_table(tmp_path, vrise=2.962)
+    time = table["time"]
+    flip = time[numpy.argmax((time > 1.5e-3) & (table["v(vdd)"] > 2.962))]
+    table["v(vdd)"] = table["v(vdd)"] - 0.004 * pulse(time, flip, flip + 1e-6)
+    # the static threshold is 2.96 V, passed 2 mV before the flip at 0.7 mV/us
+    assert measure.trip(table, 0.5e-3, 1.5e-3)["release_us"] == pytest.approx(170 + 2 / 0.7, abs=0.5)
+
+
 def test_trip_without_release_prints_nothing(tmp_path):
     table = trip_table(tmp_path)
     table["v(rst_n)"] = numpy.zeros_like(table["time"])
@@ -494,3 +503,18 @@ def test_command_line_prints_figures(tmp_path, capsys):
     assert measure.main(["trip", "--folder", str(tmp_path), "--down", "0.5e-3", "--up", "1.5e-3"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vfall"]) == pytest.approx(2.90, abs=1e-3)
+
+
+# Simulation
+
+def test_simulate_returns_what_ngspice_printed(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\necho \"tap = $&v(b)\"\n.endc\n.end\n"
+    output = measure.simulate(str(tmp_path), "divider", deck)
+    assert any(line.strip() == "tap = 0.75" for line in output.splitlines())
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_simulate_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a b nowhere\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError):
+        measure.simulate(str(tmp_path), "broken", deck)

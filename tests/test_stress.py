@@ -1,6 +1,5 @@
 from pathlib import Path
 
-import numpy
 import pytest
 
 import measure
