@@ -136,6 +136,26 @@ Time step too small on the drawn core
 vref through the supply step on the drawn core (open)
    On the drawn core ``vref`` moves by 25 mV through the 200 mV step, against 8.8 mV on the schematic and the 10 mV of ``vref_step``. The step kicks ``va`` and ``vb`` together by about 30 mV instead of 4 mV, and by about 4 mV apart, because the extraction gives ``va`` about 26 fF to vdd and ``vb`` 13 fF, and unequal capacitance to nets that follow the rail. The loop amplifies that difference. ``vref`` adds its own 14 fF to vdd and 20 fF to ``vb``. Reordering the pmos stack's drain buses so that ``va`` and ``vb`` lie side by side left the figure at 25.4 mV, and so did reordering the channel's trunks to keep ``vref`` away from the amplifier's output. On copies of the extraction, removing every capacitor between two nets brought it to 15.3 mV, and keeping only the capacitors to ground 10.4 mV, so layout alone is unlikely to meet the row. ``step_no_reset`` holds at 0.97 of the rail. The row stays in ``signoff/pending`` (``runs/attempts/vref_step_extracted.txt``).
 
+Behavioural model and measurements
+----------------------------------
+
+These figures come from ``signoff sim signoff/chrono_warden.toml`` of the ``model``, ``trip`` and ``dip_depth`` benches on the drawn core, and from ``make model_ramps`` and ``make loop_bare``.
+
+Model's threshold low on fast falls (open in part)
+   The first model delayed the comparator by a first-order lag of 5 to 8 us fitted on the 1 ms ramp, and on a fall of 100 us it read 30 to 32 mV below the transistors. The transistors' delay shrinks with the ramp's rate, about as one over its square root, because the comparator's first stage integrates its overdrive. The model now carries the tap's own lag behind the rail and an integrating comparator, which halves the error to 14 to 17 mV. The rest is ``vref``, which moves with the rail's slew in the transistors, and it waits for the reference core's supply path to be mended. The integrator left out the comparator's fixed delay of about 1 us, so the model asserts 3.2 to 5.4 us after the rail passes 2.90 V on the 1 V/us fall, where the transistors take 5.8 to 8.2 us (``runs/attempts/model_ramps.txt``).
+
+Agreement read as a missing prefix
+   At ff_hot the model and the transistors agreed to 0.075 mV, and the sign-off took a figure that small for one printed without its prefix and left ``model_agreement`` unmeasured. The ``model`` bench now names ``vfall_err_mv`` in ``as_printed``.
+
+Release counted from a dip of the rail
+   When the comparator flips at the end of the trip ramp, ``rail_ok``'s buffer dips the rail by about 4 mV through the bench's 10 Ω source. The rail then recrossed the static rising threshold at the flip, and the delay was counted from that recrossing, so ``release_us`` left out the comparator's lag and read about 7 us short at tt. The crossing is now the first one after the rail was last 10 mV below the threshold.
+
+vref lifted by the approach to a dip
+   The first dip bench moved the rail down at 7 mV/us to 2.93 V before each train of dips. ``vref`` then rose 9 mV above its settled value as the reference loop recovered, and reset asserted at 2.928 V before any dip. The bench now approaches at 2 mV/us to 2.95 V and holds 50 us before the ramp that finds the threshold.
+
+Rz's worth understated
+   The architecture gave the loop without Rz from a copy with Rz removed, which also removed its body's capacitance on stage 1, and said that a bare Miller capacitor would still meet the phase margin by 2.5 degrees at ff_hot. With Rz shorted in place the margin at ff_hot is 54.1 degrees on the schematic, so Rz buys 11.3 to 11.6 degrees and the bare capacitor would miss the 55 degree limit (``runs/loop_bare.txt``).
+
 Simulation
 ----------
 
