@@ -89,10 +89,14 @@ Further figures of the reference loop from the same run, which have no limit:
      - 8.2 kHz
      - 7.1 kHz
      - 10.3 kHz
+   * - Gain margin of the reference loop
+     - 21.4 dB
+     - 22.5 dB
+     - 19.6 dB
    * - Supply ripple at ``pgate``, (vdd − pgate)/vdd at 1 MHz
-     - −33 dB
-     - −33 dB
-     - −33 dB
+     - −33.3 dB
+     - −33.1 dB
+     - −33.7 dB
 
 Curves
 ------
@@ -103,7 +107,7 @@ Power-up
    .. image:: figures/powerup.png
 
 Trip point against the ramp
-   The falling threshold against the duration of a fall from 3.3 V to 2.6 V, from 10 us to 10 ms, from the behavioural model at each corner, with the drawn core's figure at four of the ramps (``make model_ramps``, ``runs/model_ramps.txt``). On fast falls the comparator's lag lowers the threshold at which ``rst_n`` falls.
+   The falling threshold against the duration of a fall from 3.3 V to 2.6 V, from 10 us to 10 ms, from the behavioural model at each corner, with the drawn core's figure at four of the ramps (``make model_ramps``, ``runs/model_ramps.txt``). On fast falls the tap's and the comparator's lag lower the rail at which ``rst_n`` falls, and on the 10 us fall the transistors assert only after the rail has reached 2.6 V. The model follows the transistors to within 1.1 mV on falls of 1 ms and slower, reads 14 to 17 mV low on the 100 us fall, and asserts during the 10 us fall at tt and ff_hot (Behavioural model).
 
    .. image:: figures/trip_ramp.png
 
@@ -118,7 +122,7 @@ The 200 mV supply step
    .. image:: figures/step.png
 
 Shortest dip that asserts reset
-   The shortest dip of the rail below the falling threshold that asserts reset, against the dip's depth, at each corner on the drawn core (``make dip_depth``, ``runs/dip_depth.txt``). Shallow dips must last longer, because the comparator's overdrive is smaller, and the curve moves with the corner.
+   The shortest dip of the rail below the falling threshold that asserts reset, against the dip's depth, at each corner on the drawn core (``make dip_depth``, ``runs/dip_depth.txt``). Shallow dips must last longer, because the comparator's overdrive is smaller, and the curve moves with the corner. At ff_hot every dip of 100 mV or more asserts reset already at 0.5 us, the shortest dip that the record runs, so those points are upper bounds. In a run of the 400 mV dip with more nodes saved, the 10 ns edge kicked ``vref`` down by about 70 mV and the comparator fell 0.25 us into the dip.
 
    .. image:: figures/dip_depth.png
 
@@ -184,85 +188,33 @@ A glitch on any input of the timer's discharge NAND becomes a full reset, becaus
 Behavioural model
 -----------------
 
-``model/chrono_warden.va`` is a Verilog-A model of the macro for OpenVAF, with the macro's ports, for chip-level simulation in place of the transistors. It uses no events. Each state is an internal node integrated in time and each decision a steep but smooth function, so ngspice and other simulators that load OSDI run it with ordinary time steps.
+``model/chrono_warden.va`` is a Verilog-A model of the macro for OpenVAF, with the macro's ports, for chip-level simulation in place of the transistors. It uses no events. Each state is an internal node integrated in time and each decision a steep but smooth function, so ngspice and other simulators that load OSDI run it with ordinary time steps. The reference follows the rail through its measured supply sensitivity, the tap trails the rail through the string's own delay, the comparator integrates its overdrive, C_T integrates ``iref``, and the reset state switches the divider's ratio. The hysteresis is therefore the loop from the comparator through the reset state to the divider and back, as in the transistors. The equations, the parameters and the block benches that fit them are given in Behavioural model.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Model
-   * - Reference
-     - vref = vref_nominal + vref_slope (vdd − rail_nominal)
-   * - Divider tap
-     - tap = vdd (ratio_fall + (ratio_rise − ratio_fall) asserted)
-   * - Comparator
-     - lag dx/dt = tap − vref − offset − x, and ``ok`` a steep function of x
-   * - Rail qualifier
-     - a steep function of vdd − qualifier_level
-   * - Timer
-     - C_T dv/dt = iref while ``ok`` and the qualifier are high, and C_T is emptied otherwise
-   * - Reset state
-     - ``asserted`` falls to 0 once C_T reaches vref and rises to 1 whenever ``ok`` or the qualifier falls
-   * - Outputs
-     - ``rst_n`` and ``rail_ok`` driven to the rail or to vss through 10 kΩ
-
-The hysteresis is the loop from ``ok`` through the reset state to the divider's ratio and back to the comparator, as in the transistors, where the divider's switch follows the reset state rather than the comparator.
-
-The ``model`` bench fits every parameter at each corner from block benches of the transistors (the reference core with its bias, the divider, the comparator and the timer), runs the ``trip`` ramp on the model and on the whole macro, and prints both falling thresholds. Its figures in the sign-off run are:
+The ``model`` bench fits every parameter at each corner from block benches of the transistors on the drawn core, runs the ``trip`` ramp on the model and on the whole macro, and reads both with the trip bench's measurement. Its figures in the sign-off run are:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - vref_nominal at 2.9 V
-     - 0.5979 V
-     - 0.6008 V
-     - 0.5956 V
-   * - vref_slope
-     - −0.26 mV/V
-     - −0.12 mV/V
-     - −0.62 mV/V
-   * - ratio_fall, ratio_rise
-     - 0.20690, 0.20301
-     - 0.20690, 0.20300
-     - 0.20690, 0.20303
-   * - Comparator offset and lag
-     - −0.11 mV, 6.8 us
-     - −0.09 mV, 8.2 us
-     - −0.15 mV, 5.2 us
-   * - qualifier_level
-     - 2.52 V
-     - 2.56 V
-     - 2.51 V
-   * - iref, C_T
-     - 10.05 nA, 2.05 pF
-     - 9.37 nA, 2.25 pF
-     - 10.78 nA, 1.85 pF
-   * - Falling threshold, model
-     - 2.8845 V
-     - 2.8977 V
-     - 2.8744 V
-   * - Falling threshold, drawn core
-     - 2.8850 V
-     - 2.8987 V
-     - 2.8744 V
-   * - Difference
-     - 0.56 mV
-     - 1.05 mV
-     - 0.08 mV
-   * - Rising threshold, model and drawn core
-     - 2.949, 2.945 V
-     - 2.965, 2.961 V
-     - 2.936, 2.933 V
-   * - Release delay, model and drawn core
-     - 128, 139 us
-     - 152, 163 us
-     - 107, 117 us
+     - Model, tt / ss_cold / ff_hot
+     - Drawn core, tt / ss_cold / ff_hot
+   * - Falling threshold
+     - 2.8844 / 2.8976 / 2.8743 V
+     - 2.8850 / 2.8987 / 2.8744 V
+   * - Difference (``model_agreement``)
+     - 0.60 / 1.09 / 0.12 mV
+     -
+   * - Rising threshold
+     - 2.9490 / 2.9646 / 2.9361 V
+     - 2.9454 / 2.9612 / 2.9327 V
+   * - Hysteresis
+     - 64.5 / 67.0 / 61.7 mV
+     - 60.4 / 62.5 / 58.3 mV
+   * - Release delay
+     - 124.8 / 147.5 / 104.4 us
+     - 142.4 / 167.4 / 120.0 us
 
-To use the model, compile it with ``openvaf model/chrono_warden.va``, load the result in ngspice with ``pre_osdi`` (or ``osdi`` in the start-up file), instantiate it as ``N<name> vdd vss rst_n rail_ok <card>`` and give its ``.model`` card the parameters of the corner, which the ``model`` bench writes to ``model_parameters.txt`` in its run folder. The model holds ``rst_n`` low below the qualifier's level and through the release delay, as the transistors do. Its release delay on the trip ramp is 10 to 11 us shorter than the transistors', which also take time to pass the C_T comparator and the Schmitt trigger. It does not model the start-up time of the bias and the reference, which adds about 80 us after a 10 us power-up, nor the supply current or the reference's response to fast supply edges, so it cannot stand in for the ``step`` bench.
+To use the model, compile it with ``openvaf model/chrono_warden.va``, load the result in ngspice with ``pre_osdi`` (or ``osdi`` in the start-up file), instantiate it as ``N<name> vdd vss rst_n rail_ok <card>`` and give its ``.model`` card the parameters of the corner, which the ``model`` bench writes to ``model_card.spice`` in its run folder. The model holds ``rst_n`` low below the qualifier's level and through the release delay, as the transistors do. On falls of 1 ms and slower its falling threshold lies within 1.1 mV of the transistors' at every corner, and on a 100 us fall it reads 14 to 17 mV low (Curves, Trip point against the ramp). It leaves out the movement of ``vref`` with the rail's slew, the start-up time of the bias and the reference, the ready flag, the discharge latch and the supply current, so it asserts reset 3.2 to 5.4 us after the rail passes 2.90 V on a 1 V/us fall where the transistors take 5.8 to 8.2 us, releases 16 to 20 us early on the trip ramp, and cannot stand in for the ``step`` bench.
 
 Layout
 ------

@@ -34,7 +34,7 @@ To use it, compile it with ``openvaf model/chrono_warden.va -o chrono_warden.osd
 Parameters
 ----------
 
-``benches/model.py`` fits every parameter at each corner from block benches of the transistors, on the drawn reference core. The values below are from ``signoff sim signoff/chrono_warden.toml model`` at each corner.
+``benches/model.py`` fits every parameter at each corner from block benches of the transistors, on the drawn reference core. The values below are from the ``model`` bench of the sign-off run, ``signoff run signoff/chrono_warden.toml``, at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -148,18 +148,18 @@ The ``model`` bench runs the trip bench's ramps (3.3 to 2.6 V in 1 ms and back) 
      - 60.4 / 62.5 / 58.3 mV
    * - Release delay
      - 124.8 / 147.5 / 104.4 us
-     - 139.2 / 163.5 / 117.4 us
+     - 142.4 / 167.4 / 120.0 us
 
 The model's rising threshold lies 3.4 to 3.6 mV above the transistors', because its delays are fitted on the falling edge, and because the transistors' ``vref`` sits about 0.25 mV below its settled value on the rising 1 ms ramp and about 0.4 mV above it on the falling one (trip bench at tt). The model's ``vref`` does not move with the rail's slew.
 
-The model's release comes 13 to 16 us early. The transistors' C_T comparator, starved at 5 nA, takes about 11.5 us after C_T has reached ``vref`` (timer block bench at tt), which the model leaves out. The trip bench's measurement takes the static rising threshold as ``vref`` over the tap's share of the rail 1 us before the release, and on the model that share now carries the tap's lag, which shortens the reading by about ``divider_lag``. Read against ``ratio_rise`` instead, the release at tt is 128.3 us on the model and 145.9 us on the transistors.
+The model's release comes 15.6 to 19.9 us early. The transistors' C_T comparator, starved at 5 nA, takes about 11.5 us after C_T has reached ``vref`` (timer block bench at tt), which the model leaves out. The trip bench's measurement takes the static rising threshold as ``vref`` over the tap's share of the rail 1 us before the release, and on the model that share carries the tap's lag, which shortens the model's reading by a few microseconds more. Read against ``ratio_rise`` instead, the release at tt is 128.3 us on the model.
 
 Run alone on ngspice with the fitted cards, the model holds ``rst_n`` below 2e-11 of the rail from 1.2 V until 3 us before the release on power-up from 0 V in 10 us and in 10 ms at every corner. After the 10 us power-up it releases 136, 161 and 114 us after the start of the ramp, well before the transistors (``release_fast``), since the model has no start-up time. It asserts reset 4.4, 5.4 and 3.2 us after the rail passes 2.90 V on the 1 V/us fall, against 8.2, 5.8 and 8.0 us for the transistors on the drawn core (``assert_time``). On that fall the model's delay is mostly the tap's lag, and it leaves out the fixed part of the comparator's delay.
 
 Trip point against the ramp
 ---------------------------
 
-``make model_ramps`` fits the model at each corner and runs it on falls of the rail from 3.3 to 2.6 V lasting 10 us to 10 ms, and runs the transistors with the drawn core on four of them (``runs/model.toml``). It writes ``runs/model_ramps.txt``, from which the table below is taken.
+``make model_ramps`` fits the model at each corner and runs it on falls of the rail from 3.3 to 2.6 V lasting 10 us to 10 ms, and runs the transistors with the drawn core on four of them (``runs/model.toml``). It writes ``runs/model_ramps.txt``, from which the table below is taken. The record of the first model, with a first-order lag in place of the tap's lag and the integrator, is kept beside its analysis in ``runs/attempts/model_ramps.txt``.
 
 .. list-table::
    :header-rows: 1

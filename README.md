@@ -2,7 +2,7 @@
 
 chrono-warden is a brown-out and power-on reset macro on IHP SG13G2 for the always-on 3.3 V rail of an optical-link transceiver. It asserts the active-low reset `rst_n` when the rail falls through 2.90 V, holds it through power-up from 1.2 V, and releases it 80 to 320 us after the rail rises through its threshold, on about 1 uA. The reference amplifier is compensated by Miller pole splitting with a nulling resistor in series with the Miller capacitor, which moves the right-half-plane zero into the left half-plane and keeps the reference from ringing on supply steps.
 
-Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's rppd and rhigh resistors, cap_cmim capacitors and npn13G2 transistors. The design is described in `doc/architecture.rst`.
+Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's rppd and rhigh resistors, cap_cmim capacitors and npn13G2 transistors. The design is described in `doc/architecture.rst` and its datasheet is `doc/datasheet.rst`. A Verilog-A behavioural model for OpenVAF, `model/chrono_warden.va`, stands in for the transistors in chip-level simulation, and `doc/model.rst` describes it.
 
 ```
               ib_ref   +-------------+ vref  +-------------+  ok   +--------------+
@@ -32,41 +32,43 @@ Every block is a hand-written SPICE subcircuit of sg13_hv transistors, the kit's
 
 ## Results
 
-The figures come from two runs of the same design. The drawn core column is `signoff run signoff/chrono_warden.toml`, where the reference core is its extracted layout (Magic's capacitance, with each resistor body's capacitance split between the ends of its unit) and the other blocks are schematics with junction areas and estimated wire loads. The schematic column is the same run on a copy of that configuration without the core's `layout` key, so that the core is its schematic too, without the 20 fF wire estimate on `pgate` that the extraction replaces. Each cell gives tt / ss_cold / ff_hot, where ss_cold is ss, 3.0 V, 0 C with worst-case passives and bipolars, and ff_hot is ff, 3.6 V, 70 C with best-case ones. The status is that of the drawn core. The supply current at ff_hot on the drawn core comes from `signoff sim` of the `iq` bench after it was set to solve with KLU (Design failures, Time step too small on the drawn core). The Verilog-A model has not been built.
+The figures come from three kinds of run of the same design. The drawn core column is the sign-off run, `signoff run signoff/chrono_warden.toml`, where the reference core is its extracted layout (Magic's capacitance, with each resistor body's capacitance split between the ends of its unit) and the other blocks are schematics with junction areas and estimated wire loads. The schematic column is `signoff sim signoff/chrono_warden.toml` of every bench with `--schematic`, so that the core is its schematic too. Its release delays come from a second such run of the `trip` and power-up benches without mismatch, after the release measurement was corrected (Design failures, Release counted from a dip of the rail). The model column is the Verilog-A model, fitted at each corner on the drawn core by the `model` bench of the sign-off run and run on the same 1 ms ramps. Each cell gives tt / ss_cold / ff_hot, where ss_cold is ss, 3.0 V, 0 C with worst-case passives and bipolars, and ff_hot is ff, 3.6 V, 70 C with best-case ones. The status is that of the drawn core.
 
-| Figure | Limit | Schematic | Drawn core | Status |
-|---|---|---|---|---|
-| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.880 / 2.894 / 2.870 V | 2.885 / 2.899 / 2.874 V | met |
-| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V | 2.845 to 2.929 V, sigma 19.7 to 21.8 mV | 2.841 to 2.940 V, sigma 21.2 to 21.8 mV | met |
-| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V | 1 of 30 below | 1 of 30 below | missed, stretch |
-| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V | 2.907 to 2.998 V | 2.897 to 3.003 V | not met, pending |
-| Hysteresis at the rail, 1 ms ramps (`hysteresis`) | 50 to 110 mV | 65.1 / 68.0 / 62.1 mV | 60.4 / 62.5 / 58.3 mV | met |
-| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 55.5 / 56.6 / 54.4 mV | 54.9 / 55.8 / 53.9 mV | met |
-| Release delay after the rising crossing (`release`) | 80 to 320 us | 135 / 158 / 114 us | 139 / 163 / 117 us | met |
-| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 220 / 275 / 189 us | 221 / 281 / 184 us | met |
-| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 138 / 176 / 115 us | 136 / 187 / 125 us | met |
-| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 135 / 158 / 114 us | 139 / 164 / 117 us | met |
-| Reference loop phase margin (`phase_margin`) | at least 55 deg | 70.0 / 73.4 / 65.3 deg | 65.9 / 70.2 / 59.7 deg | met |
-| Loop unity-gain frequency (`loop`) |  | 8.2 kHz at tt | 8.2 / 7.1 / 10.3 kHz | no row |
-| Supply ripple at pgate, 1 MHz (`loop.psr_db`) |  | −47 dB at tt | −33 dB at every corner | no row |
-| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 / 0.972 / 0.977 | 0.975 / 0.972 / 0.977 | met |
-| vref excursion through the step (`vref_step`) | at most 10 mV | 8.8 / 9.0 / 8.7 mV | 25.4 / 25.2 / 25.5 mV | not met, pending |
-| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 / 5.4 / 6.9 us | 8.2 / 5.8 / 8.0 us | met |
-| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | up to 4.0e-6 | up to 8.3e-6 | met |
-| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | up to 8.1e-4 | up to 9.9e-4 | met |
-| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | up to 4.8e-6 | up to 3.3e-6 | met |
-| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | met |
-| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | met |
-| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 136 / 158 / 115 us | 142 / 164 / 119 us | met |
-| Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 / 32 / 50 nA | 39 / 32 / 50 nA | met |
-| Bandgap branch current after 10 us and 10 ms power-up, through its copy (`ref_start_*`) | at least 10 nA | 149 / 139 / 159 nA | 145 / 135 / 155 nA | met |
-| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 / 32 / 50 nA | 39 / 32 / 50 nA | met, but the bench cannot tell a missing start-up (pending) |
-| Bandgap branch current at a DC operating point, through its copy (`ref_start_dc`) | at least 10 nA | 149 / 140 / 159 nA | 141 / 131 / 151 nA | met |
-| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.22 uA | 1.21 uA | met |
-| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA | 1.52 uA | 1.51 uA | met, stretch |
-| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 1.7 deg | 2.3 deg | met |
-| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 20.3 % | 20.0 % | met |
-| Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV |  |  | not built yet |
+| Figure | Limit | Schematic | Drawn core | Model | Status |
+|---|---|---|---|---|---|
+| Falling threshold, 1 ms ramp (`vfall`) | 2.80 to 3.00 V | 2.880 / 2.894 / 2.870 V | 2.885 / 2.899 / 2.874 V | 2.884 / 2.898 / 2.874 V | met |
+| Falling threshold, ten seeds at each corner (`vfall_mismatch`) | 2.80 to 3.00 V | 2.845 to 2.929 V, sigma 19.7 to 21.8 mV | 2.841 to 2.940 V, sigma 21.2 to 21.8 mV | | met |
+| Falling threshold within 50 mV, ten seeds (stretch) | 2.85 to 2.95 V | 1 of 30 below | 1 of 30 below | | missed, stretch |
+| Rising threshold, ten seeds at each corner (`vrise_mismatch`) | at most 3.00 V | 2.907 to 2.998 V | 2.897 to 3.003 V | 2.949 / 2.965 / 2.936 V without mismatch | not met, pending |
+| Hysteresis at the rail, 1 ms ramps (`hysteresis`) | 50 to 110 mV | 65.1 / 68.0 / 62.1 mV | 60.4 / 62.5 / 58.3 mV | 64.5 / 67.0 / 61.7 mV | met |
+| Hysteresis on 0.1 mV/us ramps (`hysteresis_slow`) | 50 to 110 mV | 55.5 / 56.6 / 54.4 mV | 54.9 / 55.8 / 53.9 mV | | met |
+| Release delay after the rising crossing (`release`) | 80 to 320 us | 138 / 162 / 117 us | 142 / 167 / 120 us | 125 / 147 / 104 us | met |
+| Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 220 / 275 / 189 us | 221 / 281 / 184 us | | met |
+| Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 138 / 176 / 115 us | 136 / 187 / 125 us | | met |
+| Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 137 / 167 / 116 us | 141 / 172 / 119 us | | met |
+| Reference loop phase margin (`phase_margin`) | at least 55 deg | 70.0 / 73.4 / 65.3 deg | 65.9 / 70.2 / 59.7 deg | | met |
+| Loop unity-gain frequency (`loop`) | | 8.2 / 7.7 / 9.6 kHz | 8.2 / 7.1 / 10.3 kHz | | no row |
+| Supply ripple at pgate, 1 MHz (`loop.psr_db`) | | −47.7 / −48.0 / −47.5 dB | −33.3 / −33.1 / −33.7 dB | | no row |
+| Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 / 0.972 / 0.977 | 0.975 / 0.972 / 0.977 | | met |
+| vref excursion through the step (`vref_step`) | at most 10 mV | 8.8 / 9.0 / 8.7 mV | 25.4 / 25.2 / 25.5 mV | | not met, pending |
+| Lowest NAND input through the step, the qualifier (`step.qual_min_frac`) | | 0.943 of the rail at every corner | 0.943 of the rail at every corner | | no row |
+| Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 / 5.4 / 6.9 us | 8.2 / 5.8 / 8.0 us | | met |
+| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | up to 4.0e-6 | up to 8.3e-6 | | met |
+| Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | up to 8.1e-4 | up to 9.9e-4 | | met |
+| Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | up to 4.8e-6 | up to 3.3e-6 | | met |
+| Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | | met |
+| Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | | met |
+| Shortest release after dips of 4 to 30 us (`dip_release`) | at least 80 us | 136 / 158 / 115 us | 142 / 164 / 119 us | | met |
+| Bias current after 10 us and 10 ms power-up (`bias_start_*`) | at least 10 nA | 39 / 32 / 50 nA | 39 / 32 / 50 nA | | met |
+| Bandgap branch current after 10 us and 10 ms power-up, through its copy (`ref_start_*`) | at least 10 nA | 149 / 139 / 159 nA | 145 / 135 / 155 nA | | met |
+| Bias current at a DC operating point (`bias_start_dc`) | at least 10 nA | 39 / 32 / 50 nA | 39 / 32 / 50 nA | | met, but the bench cannot tell a missing start-up (pending) |
+| Bandgap branch current at a DC operating point, through its copy (`ref_start_dc`) | at least 10 nA | 149 / 140 / 159 nA | 141 / 131 / 151 nA | | met |
+| Supply current, 3.3 V, 27 C (`supply_current`) | at most 2.0 uA | 1.22 uA | 1.21 uA | | met |
+| Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA | 1.52 uA | 1.51 uA | | met, stretch |
+| Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 1.7 deg | 2.3 deg | | met |
+| Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 20.3 % | 20.0 % | | met |
+| Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV | not run | 0.60 / 1.09 / 0.12 mV | | met |
+| Model's falling threshold (`model_vfall`) | 2.80 to 3.00 V | not run | | 2.884 / 2.898 / 2.874 V | met |
 
 The drawn core (Layout of the reference core) is 465.5 × 327.1 um, 0.152 mm², with 11.4 pF of extracted wiring capacitance, and `signoff run signoff/refcore.toml` finds it clean in the kit's DRC deck and matched by LVS. Its own row, `vref` of the core alone, is 0.595 to 0.601 V against 0.570 to 0.630 V. The project's own script finds no LU.b or wide-line spacing violation, with every N+ point within 16.8 um of a substrate tie.
 
@@ -74,11 +76,13 @@ The drawn core (Layout of the reference core) is 465.5 × 327.1 um, 0.152 mm², 
 
 Two rows are missed on the drawn core and stand in `signoff/pending`. The step moves `vref` by 25 mV instead of 9 mV, because the extraction couples the amplifier's inputs `va` and `vb` unequally to the rail and to nets that follow it, and couples `vref` to the rail and to `vb` (Design failures, vref through the supply step on the drawn core). No reset fires, since `rst_n` stays at 0.97 of the rail. The highest rising threshold of the thirty seeds is 3.003 V at ss_cold, 3 mV over the bottom of the operating range, since the drawn units draw their mismatch apart and the window between the 2.93 V of `hold_between` and 3.0 V is only 70 mV. The phase margin falls by 3 to 6 degrees on the drawn core, and the architecture gives the reason (Architecture, Drawn core).
 
+The Verilog-A model (`doc/model.rst`) takes every parameter from block benches of the transistors at the corner, and its falling threshold on the 1 ms ramp lies within 1.1 mV of the drawn core's at every corner. On the record of falls from 10 us to 10 ms (`runs/model_ramps.txt`) it stays within 1.1 mV on falls of 1 ms and slower and reads 14 to 17 mV low on the 100 us fall, because it leaves out the movement of `vref` with the rail's slew (`runs/attempts/model_ramps.txt`). The `stress` bench, which no row uses, prints the largest voltages across the terminals of any sg13_hv device; at ff_hot the gate sees up to 3.65 V against the kit's 3.3 V rating, and the bias start-up's pull-up sees 4.41 V from drain to source for a few tens of nanoseconds when a fast rail edge pulls its drain below vss (Datasheet, Device voltages).
+
 The benches read the bandgap branch current through its copy `iref`, as the current that the timer or the `op` bench's copy of the timer's clamp takes from it, times the drawn ratio of the branch to the copy. The branch's own devices lie inside the reference core and keep no names once it is extracted. The 0.5 um wide copy carries more than its drawn share, so this reading lies 11 to 16 % above the current in R3 on the schematic.
 
 The planted faults are caught by the sign-off runs. `tests/faults/rz_body_on_vss.patch` wires the well tie under the nulling resistor to vss in the layout and the schematic, which pulls `rst_n` to 0 through the step and fails `step_no_reset` at every corner. `tests/faults/npn_ring_wired.patch` draws and wires the top row and right column of the npn array's dummy ring as Q2 units, which the LVS of `signoff/refcore.toml` finds as 561 Q2 emitters against 512. `tests/faults/divider_segment_misjoined.patch` joins one unit of the divider's top leg to the wrong node of the string, which leaves the top leg ten units short. It is planted twice. On the transistors it lowers the falling threshold to 2.743 V at tt and fails `function_tt`, and the model, whose divider ratios are fitted again from the faulted block, trips at 2.742 V and fails `model_vfall` (`signoff sim` of `trip` and `model` at tt on a patched copy).
 
-The recorded long cases (`make recorded`) are in `runs/` and ran on the schematic before the core was drawn. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up (`runs/dwell.txt`) hold `rst_n` below a hundred-thousandth of the rail at every corner. The crossings of the specification's ranges (`runs/crossings.txt`, second revision) meet every row of their benches except three cases, which stand in `signoff/pending`: the assertion takes 10.57 us at ss MOS, 3.6 V and 0 C with worst-case passives, the trip run at ss MOS with best-case passives stops on a time step too small, and the DC solve of the `op` bench fails at two of the four crossings. The falling threshold's mismatch budget on 50 seeds at tt (`make mismatch_budget`, schematic) is in `runs/mismatch_budget.txt`. The whole gives a sigma of 20.0 mV, against 10.2 mV for the npn array alone, 7.0 mV for the bandgap mirrors, 6.8 mV for the amplifier's load mirror, 6.2 mV for the divider, 6.1 mV for the amplifier's input pair, 5.9 mV for its folding sinks, 4.7 mV for the comparator and 1.7 mV for the bandgap resistors. The curves in `doc/figures/` other than the layout are drawn by `tools/datasheet.py` from the schematic sign-off run of the second revision.
+The recorded long cases (`make recorded`) are in `runs/` and ran on the schematic before the core was drawn. The dwells of 1 ms at 2.0, 2.2 and 2.4 V on the way up (`runs/dwell.txt`) hold `rst_n` below a hundred-thousandth of the rail at every corner. The crossings of the specification's ranges (`runs/crossings.txt`, second revision) meet every row of their benches except three cases, which stand in `signoff/pending`: the assertion takes 10.57 us at ss MOS, 3.6 V and 0 C with worst-case passives, the trip run at ss MOS with best-case passives stops on a time step too small, and the DC solve of the `op` bench fails at two of the four crossings. The falling threshold's mismatch budget on 50 seeds at tt (`make mismatch_budget`, schematic) is in `runs/mismatch_budget.txt`. The whole gives a sigma of 20.0 mV, against 10.2 mV for the npn array alone, 7.0 mV for the bandgap mirrors, 6.8 mV for the amplifier's load mirror, 6.2 mV for the divider, 6.1 mV for the amplifier's input pair, 5.9 mV for its folding sinks, 4.7 mV for the comparator and 1.7 mV for the bandgap resistors. The curves in `doc/figures/` other than the layout are drawn by `tools/datasheet.py` from the sign-off run on the drawn core and from the recorded tables in `runs/` (`make model_ramps`, `make dip_depth`, `make loop_bare`), and each names its source and run in its title. The table of electrical characteristics in the datasheet, `doc/characteristics.rst`, is written by `tools/characteristics.py` from the same sign-off run.
 
 ## Sign-off
 
