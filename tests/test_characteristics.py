@@ -67,14 +67,9 @@ def test_rows_include_the_locked_limits(monkeypatch):
     assert "release_fast" in rows
 
 
-SCHEMATIC = ".subckt refcore vdd vss ib ampout pgate vref iref irdy\nxbandgap vdd vss pgate va vb vref iref irdy nbias bandgap\n.ends refcore\n"
-EXTRACTED = ".subckt refcore vdd vss ib ampout pgate vref iref irdy\nX0 a b vdd rppd l=38.82u w=1u b=0\n.ends refcore\n"
-
-
-def test_reference_core_tells_schematic_from_extracted():
-    assert characteristics.reference_core(SCHEMATIC) == "schematic"
-    assert characteristics.reference_core(EXTRACTED) == "extracted core"
-    assert characteristics.reference_core(".subckt bias vdd vss\n.ends bias\n") is None
+SCHEMATIC = (".subckt refcore vdd vss ib ampout pgate vref iref irdy\nxbandgap vdd vss pgate va vb vref iref irdy nbias bandgap\n"
+             "xamplifier vdd vss ib vb va ampout nbias refamp\n.ends refcore\n")
+EXTRACTED = ".subckt refcore vdd vss ib ampout pgate vref iref irdy\nX0 a b vdd vdd sg13_hv_pmos w=1u l=1u\n.ends refcore\n"
 
 
 def run_folder(root, netlists):
@@ -86,10 +81,11 @@ def run_folder(root, netlists):
 
 
 def test_core_source_reads_the_runs(tmp_path):
-    assert characteristics.core_source(run_folder(tmp_path, [EXTRACTED, EXTRACTED])) == "extracted core"
+    assert characteristics.core_source(run_folder(tmp_path / "drawn", [EXTRACTED, EXTRACTED])) == "extracted core"
+    assert characteristics.core_source(run_folder(tmp_path / "schematic", [SCHEMATIC])) == "schematic"
 
 
-@pytest.mark.parametrize("netlists", [[SCHEMATIC, EXTRACTED], [EXTRACTED, SCHEMATIC], []])
+@pytest.mark.parametrize("netlists", [[SCHEMATIC, EXTRACTED], [EXTRACTED, SCHEMATIC], [], [".subckt bias vdd vss\n.ends bias\n"]])
 def test_core_source_fails_on_a_mixed_or_empty_run(tmp_path, netlists):
     with pytest.raises(characteristics.CharacteristicsError):
         characteristics.core_source(run_folder(tmp_path, netlists))

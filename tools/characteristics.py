@@ -8,6 +8,8 @@ import os
 import sys
 import tomllib
 
+import datasheet
+
 CONFIGURATION = "signoff/chrono_warden.toml"
 NOMINAL = "tt"
 
@@ -111,26 +113,13 @@ def core_source(folder):
     """"extracted core" or "schematic", from the reference core that the run's benches simulated."""
     found = set()
     for path in glob.glob(os.path.join(folder, "spec", "*", "*", "cells.spice")):
-        with open(path) as handle:
-            found.add(reference_core(handle.read()))
-    found.discard(None)
+        try:
+            found.add(datasheet.core_source(path))
+        except datasheet.DatasheetError as error:
+            raise CharacteristicsError(str(error)) from None
     if len(found) != 1:
         raise CharacteristicsError(f"{folder}: the runs hold {'no reference core' if not found else 'both kinds of reference core'}")
     return found.pop()
-
-
-def reference_core(netlist):
-    """Whether a netlist's refcore is its schematic (it instantiates the bandgap) or the extracted layout."""
-    lines = netlist.lower().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "refcore"]]
-    if not starts:
-        return None
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.startswith(".ends"):
-            break
-        body.append(line.split())
-    return "schematic" if any(words and words[-1] == "bandgap" for words in body) else "extracted core"
 
 
 def number(value):
