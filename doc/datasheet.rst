@@ -234,5 +234,5 @@ These are open and stand in ``signoff/pending`` with their reasons.
 - The rail reaches 3.6 V at ff_hot, above the kit's 3.3 V rating of the sg13_hv gate (Device voltages).
 - ``rail_ok`` can be high during power-up while ``rst_n`` is held low, for example from 9 to 57 us into a 10 us power-up at tt, because it follows the comparator before the reference has settled. Use ``rst_n`` as the power-good signal.
 - A DC operating point of the whole macro does not converge at every corner, so a chip-level simulation with the transistors should start from a power-up transient. The model has no such limit.
-- Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small, and the release after a 100 us power-up at ss_cold exceeds 320 us (Design review, Review of the drawn core, D5, D8 and D9).
+- Runs of the drawn core outside the sign-off's benches found three more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner, and after a 100 us power-up at ss_cold the reference starts late and ``rst_n`` rises 473 us after the rail passes 2.90 V, outside the 80 to 320 us of the release delay. None of these cases is a bench of the sign-off yet.
 - At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).
