@@ -5,6 +5,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE := circuit/refcore.spice circuit/bandgap.spice circuit/npn_array.spice circuit/refamp.spice
 
+MAKEFLAGS += --output-sync=target
+
 .PHONY: test check signoff layout extracted rules characterise npn divider recorded model_ramps loop_bare dwell crossings dip_depth mismatch_budget clean
 
 test: check rules signoff
@@ -12,11 +14,14 @@ test: check rules signoff
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout extracted
-	@for configuration in $(CONFIGURATIONS); do \
-		echo "signoff run $$configuration"; \
-		signoff run $$configuration || exit 1; \
-	done
+# One target a configuration, so that make -j runs them side by side
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff_%,$(CONFIGURATIONS))
+
+.PHONY: $(SIGNOFF_RUNS)
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff_%: layout extracted
+	signoff run signoff/$*.toml
 
 # The drawn reference core and its picture
 layout: build/layout/refcore.gds

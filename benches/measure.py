@@ -189,6 +189,26 @@ def fall(table, start, threshold=2.90):
     return {"t_assert_us": 1e6 * (asserted - crossed)}
 
 
+def settling(time, rail, reference, start=2.0):
+    """Overshoot of vref above its final value in percent, and its deepest return below it in millivolts.
+
+    Both are read from the rail's first pass through `start`. Below it the rail qualifier holds
+    reset at every corner, and vref's level there is the bandgap's at a starved rail rather than
+    its start. The final value is the last sample. The return below it counts only once vref has
+    reached it, so the rise itself is not an undershoot.
+    """
+    final = float(reference[-1])
+    if final <= 0.0:
+        raise MeasureError("vref ends at or below 0 V")
+    passed = numpy.nonzero(rail >= start)[0]
+    if not len(passed):
+        raise MeasureError(f"the rail never reaches {start:g} V")
+    watched = reference[passed[0]:]
+    reached = numpy.nonzero(watched >= final)[0][0]
+    return {"vref_over_pct": 100.0 * (float(numpy.max(watched)) - final) / final,
+            "vref_under_mv": 1e3 * (final - float(numpy.min(watched[reached:])))}
+
+
 def powerup(table, low=1.2):
     """Highest reset from the rail passing `low` up to the rising threshold, start-up currents at the end, release delay.
 
@@ -208,6 +228,7 @@ def powerup(table, low=1.2):
     start = first_crossing(time, rail, low, "rise")
     if start is not None and stop > start:
         figures["rst_max_frac"] = float(numpy.max(window(time, reset, start, stop)[1]))
+    figures.update(settling(time, rail, column(table, "vref")))
     figures["ibias_na"] = 1e9 * abs(float(column(table, "ibias")[-1]))
     figures["ibg_na"] = 1e9 * abs(float(column(table, "ibg")[-1]))
     return figures
@@ -220,7 +241,9 @@ def held(table, low=1.2):
     start = first_crossing(time, rail, low, "rise")
     if start is None:
         return {}
-    return {"rst_max_frac": float(numpy.max(window(time, reset, start, time[-1])[1]))}
+    figures = {"rst_max_frac": float(numpy.max(window(time, reset, start, time[-1])[1]))}
+    figures.update(settling(time, rail, column(table, "vref")))
+    return figures
 
 
 def dips(table):
@@ -396,11 +419,35 @@ def loop(voltage_table, current_table, supply_table, at=1e6):
     return figures
 
 
+# Supply rejection
+
+PSRR_FREQUENCIES = {"psrr_1k_db": 1e3, "psrr_10k_db": 1e4, "psrr_100k_db": 1e5, "psrr_1m_db": 1e6, "psrr_10m_db": 1e7}
+
+
+def psrr(table, output="v(vref)"):
+    """20 log10 |vref / vdd| at each frequency of PSRR_FREQUENCIES, interpolated on a log axis."""
+    frequency = numpy.real(column(table, "frequency"))
+    rail = column(table, "v(vdd)")
+    if numpy.any(numpy.abs(rail) == 0):
+        raise MeasureError("the supply's AC voltage is zero at some frequency")
+    ratio = numpy.abs(column(table, output) / rail)
+    if numpy.any(ratio == 0):
+        raise MeasureError(f"{output} has no AC voltage at some frequency")
+    decibels = 20.0 * numpy.log10(ratio)
+    figures = {}
+    for name, at in PSRR_FREQUENCIES.items():
+        # ngspice may end a decade sweep a rounding error short of its stop frequency.
+        if not frequency[0] * (1 - 1e-9) <= at <= frequency[-1] * (1 + 1e-9):
+            raise MeasureError(f"the supply run does not reach {at:g} Hz")
+        figures[name] = float(numpy.interp(math.log10(at), numpy.log10(frequency), decibels))
+    return figures
+
+
 # Command line
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "dip_depth", "dwell", "late", "step", "supply", "loop"))
+    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "dip_depth", "dwell", "late", "step", "supply", "loop", "psrr"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--down", type=float)
     parser.add_argument("--up", type=float)
@@ -439,6 +486,8 @@ def main(arguments=None):
             figures = step(table(), *needed("down", "up"))
         elif options.bench == "supply":
             figures = supply(table(), *needed("start", "stop"))
+        elif options.bench == "psrr":
+            figures = psrr(table("psrr.txt"))
         else:
             figures = loop(table("voltage.txt"), table("current.txt"), table("supply.txt"))
     except MeasureError as error:

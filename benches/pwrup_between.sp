@@ -8,10 +8,11 @@ creset rst_n 0 1p
 cgood rail_ok 0 100f
 
 .control
-save v(vdd) v(rst_n) v(rail_ok)
+save v(vdd) v(rst_n) v(rail_ok) v(xdut.vref)
 tran 0.1u 0.6m 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vdd) v(rst_n) v(rail_ok)
+let vref = v(xdut.vref)
+wrdata waves.txt v(vdd) v(rst_n) v(rail_ok) vref
 .endc
 .end

@@ -106,6 +106,11 @@ Power-up
 
    .. image:: figures/powerup.png
 
+Release against the power-up ramp
+   The release delay after the rising crossing against the duration of the power-up from 0 V to the corner's rail, from the ``pwrup_fast``, ``pwrup_30us``, ``pwrup_100us``, ``pwrup_300us``, ``pwrup_mid`` and ``pwrup_slow`` benches of the sign-off run. The release holds its 80 to 320 us after ramps of 10 us and of 1 ms and slower at every corner. After ramps of 30 to 300 us at ss_cold the reference starts late and the release comes 371 to 471 us after the crossing, outside the window, and after the 300 us ramp at ff_hot it comes at 313.6 us (Known limits).
+
+   .. image:: figures/release_ramp.png
+
 Trip point against the ramp
    The falling threshold against the duration of a fall from 3.3 V to 2.6 V, from 10 us to 10 ms, from the behavioural model at each corner, with the drawn core's figure at four of the ramps (``make model_ramps``, ``runs/model_ramps.txt``). On fast falls the tap's and the comparator's lag lower the rail at which ``rst_n`` falls, and on the 10 us fall the transistors assert only after the rail has reached 2.6 V. The model follows the transistors to within 1.1 mV on falls of 1 ms and slower, reads 14 to 17 mV low on the 100 us fall, and asserts during the 10 us fall at tt and ff_hot (Behavioural model).
 
@@ -115,6 +120,11 @@ Reference loop with and without Rz
    Loop gain and phase at each corner on the schematic, with Rz as designed and with Rz shorted (``make loop_bare``, ``runs/loop_bare.txt``), and the drawn core's loop at tt from the sign-off run. Rz buys 11.3 to 11.6 degrees of phase margin, and without it the margin at ff_hot is 54.1 degrees on the schematic, under the 55 degree limit.
 
    .. image:: figures/loop.png
+
+Supply rejection
+   ``vref``/vdd from 10 Hz to 10 MHz with the reference loop closed at its operating point, at each corner, from the ``psrr`` bench of the sign-off run, with the two limits in the loop's band. At 1 kHz it is -46.9, -49.0 and -47.2 dB at tt, ss_cold and ff_hot and at 10 kHz -18.9 to -20.9 dB, against -50 and -28 dB, and it peaks near -17 dB just above the loop's crossover. Above the crossover ``vref``/vdd is set by what couples into ``vref`` against its 0.2 pF filter and rises towards -14 dB at 10 MHz (Known limits).
+
+   .. image:: figures/psrr.png
 
 The 200 mV supply step
    The rail steps from 3.3 V to 3.1 V and back with 10 ns edges. ``rst_n`` does not move, and ``vref`` moves by 25 mV on the drawn core (Known limits).
@@ -234,5 +244,8 @@ These are open and stand in ``signoff/pending`` with their reasons.
 - The rail reaches 3.6 V at ff_hot, above the kit's 3.3 V rating of the sg13_hv gate (Device voltages).
 - ``rail_ok`` can be high during power-up while ``rst_n`` is held low, for example from 9 to 57 us into a 10 us power-up at tt, because it follows the comparator before the reference has settled. Use ``rst_n`` as the power-good signal.
 - A DC operating point of the whole macro does not converge at every corner, so a chip-level simulation with the transistors should start from a power-up transient. The model has no such limit.
-- Runs of the drawn core outside the sign-off's benches found three more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner, and after a 100 us power-up at ss_cold the reference starts late and ``rst_n`` rises 473 us after the rail passes 2.90 V, outside the 80 to 320 us of the release delay. None of these cases is a bench of the sign-off yet.
+- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail.
+- On every power-up ramp but the 10 ms one, ``vref`` overshoots its final value by 6 to 92 % and comes back 1.2 to 49 mV below it, against 10 % and 1 mV, most at ff_hot. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
+- ``vref``/vdd in the loop's band is -46.9 to -49.0 dB at 1 kHz and -18.9 to -20.9 dB at 10 kHz on the drawn core, against -50 and -28 dB.
+- Runs of the drawn core outside the sign-off's benches found two more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner. Neither case is a bench of the sign-off yet.
 - At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).

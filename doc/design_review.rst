@@ -285,3 +285,33 @@ The C_T clamp was reviewed before it was built into the candidate circuits, by w
      - minor
      - As finding 35.
      - ``trip_slow``.
+
+Review of the drawn core
+------------------------
+
+The drawn core was run again after it met every row of the specification at the three corners, with more nodes saved, an AC run of the supply path from the loop bench's operating point, and power-up ramps between those of the benches. The findings below are numbered as that review numbered them, and only those that this revision of the core takes up are listed. The rows they name are run by ``signoff run signoff/chrono_warden.toml`` on the drawn core, and the attempts that did not meet a row are recorded in ``runs/attempts/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The drawn core rejects the supply 10 to 20 dB worse than its schematic. At tt ``vref``/vdd is -47 dB at 1 kHz (schematic -56 dB) and -19 dB at 10 kHz (-31 dB), and the 200 mV step moves ``vref`` by 25 mV (8.8 mV), because the channel's trunks and the stacks' buses run the amplifier's inputs and bias lines beside nets that follow the rail, and the amplifier's gain falls at ff_hot.
+     - serious
+     - Not met. Ordering the channel's trunks by the supply that each net follows, with a shield of that supply between any two trunks and beside the stacks' drain buses, took back about half of the loss (-56.2 dB at 1 kHz and -26.5 dB at 10 kHz at tt, 17.5 mV through the step), but with it ngspice stopped on a time step too small in four runs of the sign-off and the DC solve of the ``op`` bench failed at tt, so the shields were not drawn into the design. What is left comes through ``vref``'s own couplings and, at ff_hot, through the amplifier's gain, which falls at that corner on the schematic too (Design failures, Supply rejection at ff_hot).
+     - ``psrr_1k`` and ``psrr_10k`` on the ``psrr`` bench and ``vref_step`` on ``step``, at every corner. ``runs/attempts/supply_path.txt``.
+   * - D3
+     - On a 10 us power-up to 2.93 V at tt ``vref`` overshoots to 0.94 V and comes back to 0.586 V, 12 mV below its final value, which opens windows in which the comparator calls the rail good below its threshold.
+     - moderate
+     - Not met. The kick node emptied by a copy of the mirror current halves the overshoot on the 30 us to 300 us ramps, but it moves the release after the 100 us ramp at tt outside its window, so it is not kept (Design failures, Start-up on every power-up ramp).
+     - ``overshoot_*`` and ``undershoot_*`` on every power-up bench at every corner, read from the rail's pass through 2.0 V. Listed in ``signoff/pending``. ``runs/attempts/startup.txt``.
+   * - D8
+     - After a 100 us power-up at ss_cold ``vref`` stays near 0 V for 200 us and ``rst_n`` rises 473 us after the rail crossed 2.90 V, outside the 80 to 320 us window, because the amplifier's sink bias and tail lag and the DC start-up's 5 nA is slow.
+     - serious
+     - Not met. Every fix tried that started the core in time either broke the DC operating point, slowed the 10 us ramp at ss_cold or overshot (Design failures, Start-up on every power-up ramp).
+     - ``hold_30us``, ``release_30us``, ``hold_100us``, ``release_100us``, ``hold_300us`` and ``release_300us`` beside the 10 us, 1 ms and 10 ms benches, at every corner, and the release against the ramp in the datasheet. The release rows that are missed are listed in ``signoff/pending``.

@@ -134,7 +134,27 @@ Time step too small on the drawn core
    The first sign-off run on the drawn core stopped on a time step too small in two of 40 runs: the trip run of one seed at ss_cold, 1.205 ms in at the comparator's flip on the falling ramp, and the slow trip run at ff_hot 80 us into its power-up. Both named a Q1 unit, as on the schematic. With KLU as ngspice's solver both runs reach their end, and the step run at tt gives the same figures to the digits printed (25.37 mV and 0.9751 of the rail). KLU in every bench then stopped the 10 ms power-up at tt at 3.6 ms, which the default solver runs through, so only the benches that stopped solve with KLU. Once the pmos stack's drain buses were reordered, the default solver also stopped the supply current run at ff_hot 68 us into its power-up, which KLU runs through, so the supply current bench solves with KLU too.
 
 vref through the supply step on the drawn core (open)
-   On the drawn core ``vref`` moves by 25 mV through the 200 mV step, against 8.8 mV on the schematic and the 10 mV of ``vref_step``. The step kicks ``va`` and ``vb`` together by about 30 mV instead of 4 mV, and by about 4 mV apart, because the extraction gives ``va`` about 26 fF to vdd and ``vb`` 13 fF, and unequal capacitance to nets that follow the rail. The loop amplifies that difference. ``vref`` adds its own 14 fF to vdd and 20 fF to ``vb``. Reordering the pmos stack's drain buses so that ``va`` and ``vb`` lie side by side left the figure at 25.4 mV, and so did reordering the channel's trunks to keep ``vref`` away from the amplifier's output. On copies of the extraction, removing every capacitor between two nets brought it to 15.3 mV, and keeping only the capacitors to ground 10.4 mV, so layout alone is unlikely to meet the row. ``step_no_reset`` holds at 0.97 of the rail. The row stays in ``signoff/pending`` (``runs/attempts/vref_step_extracted.txt``).
+   On the drawn core ``vref`` moves by 25 mV through the 200 mV step, against 8.8 mV on the schematic and the 10 mV of ``vref_step``. The step kicks ``va`` and ``vb`` together by about 30 mV instead of 4 mV, and by about 4 mV apart, because the extraction gives ``va`` about 26 fF to vdd and ``vb`` 13 fF, and unequal capacitance to nets that follow the rail. The loop amplifies that difference. ``vref`` adds its own 14 fF to vdd and 20 fF to ``vb``. Reordering the pmos stack's drain buses so that ``va`` and ``vb`` lie side by side left the figure at 25.4 mV, and so did reordering the channel's trunks to keep ``vref`` away from the amplifier's output. On copies of the extraction, removing every capacitor between two nets brought it to 15.3 mV, and keeping only the capacitors to ground 10.4 mV, so layout alone is unlikely to meet the row. ``step_no_reset`` holds at 0.97 of the rail. The row stays in ``signoff/pending`` (``runs/attempts/vref_step_extracted.txt``). A later drawing ordered the channel's trunks by the supply that each net follows and put a shield of that supply between any two trunks and beside the stacks' drain buses. It brought the step to 17.5 mV and ``vref``/vdd at 10 kHz from -19 to -26 dB at tt, but with it ngspice stopped on a time step too small in four runs of the sign-off run (one seed's trip at ss_cold, the 10 ms power-up at ss_cold and the supply current run at ff_hot, at npn13G2 units and at the bias's ``pbias``) and the ``op`` bench's DC solve failed at tt, which the unshielded core runs through, so it was not kept (``runs/attempts/supply_path.txt``).
+
+Start-up on every power-up ramp
+-------------------------------
+
+These failures were met while the start-ups were reworked for power-up ramps between 10 us and 10 ms. Their figures come from ``signoff sim signoff/chrono_warden.toml`` of the power-up and ``op`` benches, with ``--schematic`` unless the drawn core is named, and from copies of those runs with more nodes saved. The attempts are in ``runs/attempts/startup.txt``. None of the changes below is in the design, which keeps its start-ups as they were, and the rows that they were to meet stand in ``signoff/pending``.
+
+Rail-rise kick left on (open)
+   Only ``xmsense``, with its gate on ``vref``, empties the bandgap's kick node, so ``xminj`` feeds ``va`` until ``vref`` is close to its final value, and the amplifier keeps pulling ``pgate`` down past its operating point. A copy of the mirror current that empties the node through a diode mirrored eight times into ``xmsense`` stops the kick while the core carries a small part of its current. On the 100 us ramp it took the overshoot from 10.8, 18.9 and 17.0 % to 2.0, 1.7 and 4.9 % at tt, ss_cold and ff_hot. The core then runs up on its own for longer, and at tt the release moved from 312 to 331 us after the 100 us ramp and from 303 to 322 us after the 300 us ramp, and to 326 us on the drawn core, outside the 320 us of the window, so the change was not kept. Without the kick the core was left to the 5 nA DC start-up, which took until 350 us on the 100 us ramp at ss_cold.
+
+Sink bias lagging on medium ramps (open)
+   ``nbias`` carries about 15 pF and is fed by 25 nA into a strong-inversion diode, a time constant near 90 us, and the boost follower lifts it only while the rail rises fast. On a 100 us ramp at ss_cold it stands at 0.78 V at 100 us against 0.88 V settled, the amplifier's tail and output sink are starved, and the release comes 475 us after the rail's crossing. A copy of ``ib`` that held the follower's gate up until a bleed copy of the sink diode out-drew it brought that release to 285 us, but with it the DC solve of the ``op`` bench failed at ss_cold, at a 0.61 V rail in its source stepping, for every hold and bleed tried. Without the kick capacitor the hold, the follower and the bleed formed a loop that rang, with ``vref`` swinging between 0 and 2.5 V. A feed four times larger (100 nA, with a diode four times wider) brought the release after the 100 us ramp at ss_cold to 371 us and at tt to 296 us, but on the drawn core the 10 us ramp at ss_cold then released after 365 us, because the wider diode takes the boost's kick current at a lower level, and the plain DC solve of the ``op`` bench failed at tt. A boost scaled up with the feed kept the start clean but left the 10 us ramp at ss_cold late, at 331 to 334 us on the schematic, because the boost as designed starts the core on that ramp by overdriving the amplifier for as long as ``nbias`` takes to settle, and that overdrive is also what overshoots at ff_hot.
+
+Tail level with the fold nodes (open)
+   With ``nbias`` up early, the reference still waits about 100 us at ss_cold, because the tail sits at 0.4 to 0.7 V while ``vb`` is near 0.1 V, so the input pair carries nothing. The pair's gates and its wells put about 8 pF on the tail, which its own 40 nA charges at a few millivolts per microsecond. Followers that charged the tail, from the boost gate or from the bandgap's kick node, started the core early but added tail current while the core approached its operating point, which raised the overshoot to between 25 and 126 % and moved the release after the 100 us ramp at tt to 345 to 373 us.
+
+Reference overshoot and ringing (open)
+   ``vref`` overshoots its final value on most power-up benches, and at ff_hot it comes back several millivolts below it, against 10 % and 1 mV. As the core approaches its operating point the amplifier slews ``pgate`` at the full rate of its output sink while ``vb`` lags ``va``, so its input reverses only after ``pgate`` has passed its operating point by tens of millivolts, and the loop then rings at about 12 kHz. 1 mV of ``pgate`` is about 1.8 mV at ``vref``, so a return of 1 mV needs an approach with almost no ringing. The approach was cleanest when the amplifier ran below its final bias and worst when the boost ran it above. Once ``nbias`` nears its final level it still creeps up by tens of millivolts, and ``vref`` follows it by about 0.1 mV per millivolt, which alone can use the whole 1 mV.
+
+Supply rejection at ff_hot (open)
+   At ff_hot ``vref``/vdd is -47.7 dB from 10 Hz up to 1 kHz on the schematic, against -50 dB for ``psrr_1k``, and the loss is static. A DC solve from the settled transient puts the amplifier's input error at 0.174 mV at 3.6 V and 0.134 mV at 3.5 V, and the core raises that change about elevenfold at ``vref``. At that corner the load mirror's output device and the folding sinks both stand near the edge of saturation, which costs the first stage its gain. A load mirror twice as wide and a longer foot diode together reached -50.2 dB but took 3 deg of phase margin at ff_hot, where the drawn core had none to spare (``runs/attempts/supply_path.txt``).
 
 Behavioural model and measurements
 ----------------------------------

@@ -168,14 +168,18 @@ def test_readers_leave_matplotlib_unloaded():
     assert subprocess.run([sys.executable, "-c", code], cwd=ROOT).returncode == 0
 
 
-def bench_run(root, waves):
-    folder = root / "spec" / "trip" / "tt"
+def bench_folder(root, bench, name, text):
+    folder = root / "spec" / bench / "tt"
     folder.mkdir(parents=True)
     with open(EXTRACTED_CELLS) as handle:
         (folder / "cells.spice").write_text(handle.read())
-    if waves is not None:
-        (folder / "waves.txt").write_text(waves)
+    if text is not None:
+        (folder / name).write_text(text)
     return str(root)
+
+
+def bench_run(root, waves):
+    return bench_folder(root, "trip", "waves.txt", waves)
 
 
 def test_waves_of_a_run(tmp_path):
@@ -217,3 +221,71 @@ def test_loop_gain_of_the_two_injections(tmp_path):
 def test_loop_gain_fails_on_mismatched_injections(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.loop_gain(loop_run(tmp_path, (1.0, 1.1)))
+
+
+def powerup_waves(ramp, release):
+    time = numpy.linspace(0, ramp + 400e-6, 40001)
+    rail = numpy.interp(time, [0, ramp, time[-1]], [0, 3.3, 3.3])
+    crossing = ramp * 2.97 / 3.3
+    reset = numpy.where(time >= crossing + release, rail, 0.0)
+    columns = {"time": time, "v(vdd)": rail, "v(rst_n)": reset, "tap": rail * 0.6 / 2.97,
+               "vref": numpy.full_like(time, 0.6), "ibias": numpy.full_like(time, -40e-9),
+               "ibg": numpy.full_like(time, 130e-9)}
+    rows = "".join(" ".join(f"{column[k]:.9e}" for column in columns.values()) + "\n" for k in range(len(time)))
+    return " ".join(columns) + "\n" + rows
+
+
+def powerup_run(root, ramps, corners=("tt",)):
+    for bench, (ramp, release) in zip(datasheet.POWERUPS, ramps):
+        for corner in corners:
+            folder = root / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            with open(SCHEMATIC_CELLS) as handle:
+                (folder / "cells.spice").write_text(handle.read())
+            (folder / "waves.txt").write_text(powerup_waves(ramp, release))
+    return str(root)
+
+
+RAMPS_AND_DELAYS = [(10e-6, 220e-6), (30e-6, 150e-6), (100e-6, 290e-6), (300e-6, 130e-6), (1e-3, 120e-6), (2e-3, 100e-6)]
+
+
+def test_releases_against_the_ramp(tmp_path):
+    points, source = datasheet.releases(powerup_run(tmp_path, RAMPS_AND_DELAYS))
+    assert source == datasheet.SCHEMATIC
+    ramps, delays = zip(*points["tt"])
+    assert ramps == pytest.approx([1e6 * ramp for ramp, _ in RAMPS_AND_DELAYS], rel=0.01)
+    assert delays == pytest.approx([1e6 * delay for _, delay in RAMPS_AND_DELAYS], abs=0.5)
+
+
+def test_release_missing_is_failed_and_a_missing_bench_fails(tmp_path):
+    ramps = RAMPS_AND_DELAYS[:2] + [(100e-6, 1.0)] + RAMPS_AND_DELAYS[3:]
+    points, _ = datasheet.releases(powerup_run(tmp_path / "late", ramps))
+    assert points["tt"][2] == (pytest.approx(100, rel=0.01), datasheet.FAILED)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.releases(powerup_run(tmp_path / "short", RAMPS_AND_DELAYS[:5]))
+
+
+def test_ramp_time_needs_a_rise_from_zero():
+    time = numpy.linspace(0, 1e-3, 1001)
+    assert datasheet.ramp_time({"time": time, "v(vdd)": numpy.minimum(time / 250e-6, 1.0) * 3.3}) == pytest.approx(250e-6, rel=0.01)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.ramp_time({"time": time, "v(vdd)": numpy.full_like(time, 3.3)})
+
+
+def psrr_run(root, text):
+    return bench_folder(root, "psrr", "psrr.txt", text)
+
+
+def test_supply_rejection_known_answer(tmp_path):
+    text = "frequency frequency v(vdd) v(vdd) v(vref) v(vref)\n1e3 0 0.5 0 0.005 0\n1e4 0 0.5 0 0 0.05\n"
+    curves, source = datasheet.supply_rejection(psrr_run(tmp_path, text))
+    frequency, decibels = curves["tt"]
+    assert list(frequency) == [1e3, 1e4] and source == datasheet.EXTRACTED
+    assert decibels == pytest.approx([-40.0, -20.0])
+
+
+@pytest.mark.parametrize("text", [None, "frequency frequency v(vdd) v(vdd)\n1e3 0 0.5 0\n",
+                                  "frequency frequency v(vdd) v(vdd) v(vref) v(vref)\n1e3 0 0.5 0 0 0\n"])
+def test_supply_rejection_missing_or_dead_fails(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_rejection(psrr_run(tmp_path, text))

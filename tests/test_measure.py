@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy
 import pytest
@@ -175,6 +176,55 @@ def test_powerup_takes_the_highest_bump(tmp_path, bumps):
     assert figures["ibg_na"] == pytest.approx(130)
     # the rail passes the static threshold of 2.97 V at 9 us
     assert figures["release_us"] == pytest.approx(181, abs=0.1)
+    assert figures["vref_over_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def start_table(tmp_path, events):
+    time = numpy.linspace(0, 500e-6, 50001)
+    rail = numpy.interp(time, [0, 20e-6, 500e-6], [0, 3.3, 3.3])
+    reference = numpy.interp(time, [0, 40e-6, 500e-6], [0, 0.6, 0.6])
+    for start, height in events:
+        reference += height * numpy.sin(numpy.pi * numpy.clip((time - start) / 20e-6, 0, 1))
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "vref": reference})
+
+
+def settled(table):
+    return measure.settling(table["time"], table["v(vdd)"], table["vref"])
+
+
+@pytest.mark.parametrize("events", [[(60e-6, 0.06), (100e-6, -0.005)], [(60e-6, -0.005), (100e-6, 0.06)]])
+def test_settling_takes_overshoot_and_return_in_either_order(tmp_path, events):
+    figures = settled(start_table(tmp_path, events))
+    assert figures["vref_over_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["vref_under_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_settling_does_not_count_the_rise(tmp_path):
+    figures = settled(start_table(tmp_path, [(10e-6, -0.1)]))
+    assert figures["vref_over_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vref_under_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settling_starts_where_the_rail_passes_2_volts(tmp_path):
+    # the rail passes 2 V at 12.1 us, from where a hump that began at 0 us stays under the final value
+    table = start_table(tmp_path, [(0.0, 0.3)])
+    assert settled(table)["vref_over_pct"] == pytest.approx(0.0, abs=1e-9)
+    table = start_table(tmp_path, [(14e-6, 0.3)])
+    assert settled(table)["vref_over_pct"] > 10.0
+
+
+def test_settling_needs_a_reference_and_a_rail(tmp_path):
+    table = start_table(tmp_path, [])
+    with pytest.raises(measure.MeasureError):
+        measure.settling(table["time"], table["v(vdd)"], -table["vref"])
+    with pytest.raises(measure.MeasureError):
+        measure.settling(table["time"], 0.5 * table["v(vdd)"], table["vref"])
+    table = powerup_table(tmp_path, [])
+    del table["vref"]
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(table)
+    with pytest.raises(measure.MeasureError):
+        measure.held(table)
 
 
 # Held and dips
@@ -183,7 +233,8 @@ def test_held_sees_a_late_release(tmp_path):
     time = numpy.linspace(0, 500e-6, 5001)
     rail = numpy.interp(time, [0, 10e-6, 500e-6], [0, 2.93, 2.93])
     reset = pulse(time, 300e-6, 1.0)
-    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset})
+    table = write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset,
+                                           "vref": numpy.interp(time, [0, 100e-6, 500e-6], [0, 0.6, 0.6])})
     assert measure.held(table)["rst_max_frac"] == pytest.approx(1.0)
     table["v(rst_n)"] = 0.02 * rail
     assert measure.held(table)["rst_max_frac"] == pytest.approx(0.02)
@@ -492,6 +543,53 @@ def test_loop_figures_from_tables(tmp_path):
     assert figures["psr_db"] == pytest.approx(-40.0, abs=0.01)
     assert figures["ugf_hz"] == pytest.approx(2.0e4, rel=0.2)
     assert 30 < figures["pm_deg"] < 60
+
+
+# Supply rejection
+
+PSRR_CASE = os.path.join(os.path.dirname(__file__), "cases", "psrr_zero.txt")
+
+
+def test_psrr_of_a_known_zero():
+    # vref / vdd = 0.01 (1 + j f / 10 kHz) on a rail of 0.5 V
+    figures = measure.psrr(measure.read_table(PSRR_CASE))
+    expected = {"psrr_1k_db": -39.957, "psrr_10k_db": -36.990, "psrr_100k_db": -19.957, "psrr_1m_db": 0.0004, "psrr_10m_db": 20.0}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.05), name
+
+
+def test_psrr_of_a_known_pole(tmp_path):
+    frequency = numpy.logspace(1, 7, 241)
+    rail = numpy.full(frequency.shape, 2.0 + 0j)
+    table = write(tmp_path / "psrr.txt", {"frequency": frequency, "v(vdd)": rail, "v(vref)": rail * 0.1 / (1 + 1j * frequency / 1e4)})
+    figures = measure.psrr(table)
+    assert figures["psrr_1k_db"] == pytest.approx(-20.043, abs=0.05)
+    assert figures["psrr_10k_db"] == pytest.approx(-23.010, abs=0.05)
+    assert figures["psrr_1m_db"] == pytest.approx(-60.0, abs=0.05)
+
+
+@pytest.mark.parametrize("decades, output, scale", [
+    ((1, math.log10(5e6)), "v(vref)", 0.01),  # stops short of 10 MHz
+    ((3.5, 7), "v(vref)", 0.01),  # starts above 1 kHz
+    ((1, 7), "v(pgate)", 1.0),  # no vref
+    ((1, 7), "v(vref)", 0.0),  # vref dead
+])
+def test_psrr_fails_on_a_short_or_dead_run(tmp_path, decades, output, scale):
+    frequency = numpy.logspace(*decades, 241)
+    rail = numpy.ones(frequency.shape) + 0j
+    table = write(tmp_path / "psrr.txt", {"frequency": frequency, "v(vdd)": rail, output: scale * rail})
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(table)
+
+
+def test_psrr_command_line(tmp_path, capsys):
+    assert measure.main(["psrr", "--folder", str(tmp_path)]) == 2
+    (tmp_path / "psrr.txt").write_text("frequency v(vdd) v(vdd) v(vref) v(vref)\n1e1 1 0 0.01\n1e7 1 0 0.01 0\n")
+    assert measure.main(["psrr", "--folder", str(tmp_path)]) == 2
+    (tmp_path / "psrr.txt").write_text(open(PSRR_CASE).read())
+    assert measure.main(["psrr", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["psrr_10k_db"]) == pytest.approx(-36.990, abs=0.05)
 
 
 def test_command_line_fails_without_a_table(tmp_path, capsys):

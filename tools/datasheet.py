@@ -130,6 +130,51 @@ def waves(run, bench, corner, columns):
     return table, core_source(os.path.join(folder, "cells.spice"))
 
 
+POWERUPS = ("pwrup_fast", "pwrup_30us", "pwrup_100us", "pwrup_300us", "pwrup_mid", "pwrup_slow")
+
+
+def ramp_time(table):
+    """How long the rail takes from 0 V to 99.9 % of where it ends."""
+    rail = table["v(vdd)"]
+    top = float(rail[-1])
+    if top <= 0.0 or rail[0] > 0.01 * top:
+        raise DatasheetError("the rail does not rise from 0 V")
+    return float(table["time"][numpy.nonzero(rail >= 0.999 * top)[0][0]])
+
+
+def releases(run):
+    """The release delay after each power-up bench's ramp, by corner, as (ramp, delay or FAILED) in us."""
+    points, sources = {}, []
+    for bench in POWERUPS:
+        for corner in corners_of(run, bench):
+            table, source = waves(run, bench, corner, ("v(vdd)", "v(rst_n)", "vref", "ibias", "ibg"))
+            sources.append(source)
+            try:
+                delay = measure.powerup(table).get("release_us", FAILED)
+            except measure.MeasureError as error:
+                raise DatasheetError(f"{bench} at {corner}: {error}") from None
+            points.setdefault(corner, []).append((1e6 * ramp_time(table), delay))
+    return {corner: sorted(values) for corner, values in points.items()}, described(sources)
+
+
+def supply_rejection(run):
+    """vref over vdd against frequency at each corner of the psrr bench, and the source of its core."""
+    curves, sources = {}, []
+    for corner in corners_of(run, "psrr"):
+        folder = run_folder(run, "psrr", corner)
+        try:
+            table = measure.read_table(os.path.join(folder, "psrr.txt"))
+            frequency = numpy.real(measure.column(table, "frequency"))
+            ratio = numpy.abs(measure.column(table, "v(vref)") / measure.column(table, "v(vdd)"))
+        except measure.MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        if not numpy.all(ratio > 0):
+            raise DatasheetError(f"{folder}: vref has no AC voltage at some frequency")
+        curves[corner] = (frequency, 20.0 * numpy.log10(ratio))
+        sources.append(core_source(os.path.join(folder, "cells.spice")))
+    return curves, described(sources)
+
+
 def corners_of(run, bench):
     """The specification's corners at which a run holds a bench, tt first; tt must be there."""
     present = [corner for corner in CORNERS if os.path.isdir(os.path.join(run, "spec", bench, corner))]
@@ -283,6 +328,8 @@ def collect(run, runs, root):
     rail = ("v(vdd)", "v(rst_n)", "v(rail_ok)")
     data["powerup"] = {bench: {corner: waves(run, bench, corner, rail) for corner in corners_of(run, bench)}
                        for bench in ("pwrup_fast", "pwrup_mid", "pwrup_slow")}
+    data["releases"] = releases(run)
+    data["psrr"] = supply_rejection(run)
     data["trip"] = waves(run, "trip", "tt", rail)
     data["step"] = waves(run, "step", "tt", ("v(vdd)", "v(rst_n)", "vref"))
 
@@ -462,6 +509,23 @@ def draw_loop(plot, data, target):
     save(plot, figure, target, "loop.png")
 
 
+def draw_psrr(plot, data, target):
+    curves, source = data["psrr"]
+    figure, axes = plot.subplots(figsize=(WIDTH, HEIGHT))
+    for corner in ordered(curves):
+        axes.semilogx(*curves[corner], color=COLOURS.get(corner), linewidth=1.0, label=corner)
+    for frequency, limit in ((1e3, -50), (1e4, -28)):
+        axes.plot(frequency, limit, marker="v", color="grey", linestyle="none")
+    axes.plot([], [], marker="v", color="grey", linestyle="none", label="limits at 1 and 10 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("vref / vdd (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="upper left")
+    axes.set_title(f"Supply rejection of vref with the reference loop closed, {source}, run {data['run']}")
+    figure.tight_layout()
+    save(plot, figure, target, "psrr.png")
+
+
 def draw_trip_ramp(plot, data, target):
     table = data["model_ramps"]
     rows = table["rows"]
@@ -485,6 +549,30 @@ def draw_trip_ramp(plot, data, target):
                    f"{table['path']}, by {table['script']} from {table['configuration']}")
     figure.tight_layout()
     save(plot, figure, target, "trip_ramp.png")
+
+
+def draw_release_ramp(plot, data, target):
+    points, source = data["releases"]
+    figure, axes = plot.subplots(figsize=(WIDTH, HEIGHT))
+    missed = []
+    for corner in ordered(points):
+        shown = [(ramp, delay) for ramp, delay in points[corner] if isinstance(delay, float)]
+        missed += [f"{corner}, {ramp:.3g} us" for ramp, delay in points[corner] if not isinstance(delay, float)]
+        if shown:
+            axes.semilogx(*zip(*shown), color=COLOURS.get(corner), marker=".", linewidth=1.0, label=corner)
+    for limit in (80, 320):
+        axes.axhline(limit, color="grey", linewidth=0.6, linestyle=":")
+    failed_note(axes, missed)
+    plain_log_ticks(axes.xaxis)
+    axes.set_xlabel("power-up ramp from 0 V to the corner's rail (us)")
+    axes.set_ylabel("release after the rising crossing (us)")
+    drawn = [delay for values in points.values() for _, delay in values if isinstance(delay, float)]
+    axes.set_ylim(0, max([400.0] + [1.1 * delay for delay in drawn]))
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(loc="best")
+    axes.set_title(f"Release delay against the power-up ramp, {source}, run {data['run']}")
+    figure.tight_layout()
+    save(plot, figure, target, "release_ramp.png")
 
 
 def draw_dip_depth(plot, data, target):
@@ -536,7 +624,7 @@ def main(arguments):
         return 2
     plot = pyplot()
     os.makedirs(target, exist_ok=True)
-    for draw in (draw_powerup, draw_trip_ramp, draw_loop, draw_step, draw_dip_depth, draw_trip):
+    for draw in (draw_powerup, draw_release_ramp, draw_psrr, draw_trip_ramp, draw_loop, draw_step, draw_dip_depth, draw_trip):
         draw(plot, data, target)
     return 0
 

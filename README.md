@@ -45,16 +45,24 @@ The figures come from three kinds of run of the same design. The drawn core colu
 | Release delay after the rising crossing (`release`) | 80 to 320 us | 138 / 162 / 117 us | 142 / 167 / 120 us | 125 / 147 / 104 us | met |
 | Release delay after a 10 us power-up (`release_fast`) | 80 to 320 us | 220 / 275 / 189 us | 221 / 281 / 184 us | | met |
 | Release delay after a 1 ms power-up (`release_mid`) | 80 to 320 us | 138 / 176 / 115 us | 136 / 187 / 125 us | | met |
+| Release delay after a 30 us power-up (`release_30us`) | 80 to 320 us | 240 / 378 / 229 us | 285 / 371 / 232 us | | not met at ss_cold, pending |
+| Release delay after a 100 us power-up (`release_100us`) | 80 to 320 us | 312 / 475 / 264 us | 292 / 471 / 294 us | | not met at ss_cold, pending |
+| Release delay after a 300 us power-up (`release_300us`) | 80 to 320 us | 303 / 470 / 296 us | 286 / 471 / 314 us | | not met at ss_cold, pending |
 | Release delay after a 10 ms power-up (`release_slow`) | 80 to 320 us | 137 / 167 / 116 us | 141 / 172 / 119 us | | met |
 | Reference loop phase margin (`phase_margin`) | at least 55 deg | 70.0 / 73.4 / 65.3 deg | 65.9 / 70.2 / 59.7 deg | | met |
 | Loop unity-gain frequency (`loop`) | | 8.2 / 7.7 / 9.6 kHz | 8.2 / 7.1 / 10.3 kHz | | no row |
 | Supply ripple at pgate, 1 MHz (`loop.psr_db`) | | −47.7 / −48.0 / −47.5 dB | −33.3 / −33.1 / −33.7 dB | | no row |
 | Lowest rst_n through the 200 mV step (`step_no_reset`) | at least 0.9 of the rail | 0.975 / 0.972 / 0.977 | 0.975 / 0.972 / 0.977 | | met |
 | vref excursion through the step (`vref_step`) | at most 10 mV | 8.8 / 9.0 / 8.7 mV | 25.4 / 25.2 / 25.5 mV | | not met, pending |
+| vref/vdd at 1 kHz, loop closed (`psrr_1k`) | at most −50 dB | −56.4 / −56.6 / −46.9 dB | −46.9 / −49.0 / −47.2 dB | | not met, pending |
+| vref/vdd at 10 kHz, loop closed (`psrr_10k`) | at most −28 dB | −30.7 / −30.7 / −30.5 dB | −18.9 / −20.6 / −20.9 dB | | not met, pending |
 | Lowest NAND input through the step, the qualifier (`step.qual_min_frac`) | | 0.943 of the rail at every corner | 0.943 of the rail at every corner | | no row |
 | Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 / 5.4 / 6.9 us | 8.2 / 5.8 / 8.0 us | | met |
 | Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | up to 4.0e-6 | up to 8.3e-6 | | met |
 | Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | up to 8.1e-4 | up to 9.9e-4 | | met |
+| Highest rst_n, 30, 100 and 300 us power-ups from 1.2 V (`hold_30us`, `hold_100us`, `hold_300us`) | at most 0.1 of the rail | | up to 7.2e-4 | | met |
+| vref overshoot on power-up, from the rail's pass through 2.0 V (`overshoot_*`) | at most 10 % | | 6.1 to 92 %; 10 ms ramp 0.1 to 0.3 % | | not met but on the 10 ms ramp, pending |
+| vref return below its final value on power-up (`undershoot_*`) | at most 1 mV | | 1.2 to 49 mV; 10 ms ramp 0 to 0.43 mV | | not met but on the 10 ms ramp, pending |
 | Highest rst_n, 10 ms power-up from 1.2 V (`hold_slow`) | at most 0.1 of the rail | up to 4.8e-6 | up to 3.3e-6 | | met |
 | Highest rst_n, fast power-up to 2.93 V (`hold_between`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | | met |
 | Highest rst_n through a fall 8 % of the delay before the release (`late_fall_hold`) | at most 0.1 of the rail | up to 1.0e-3 | up to 1.0e-3 | | met |
@@ -74,7 +82,9 @@ The drawn core (Layout of the reference core) is 465.5 × 327.1 um, 0.152 mm², 
 
 ![Layout of the reference core](doc/figures/refcore_layout.png)
 
-Two rows are missed on the drawn core and stand in `signoff/pending`. The step moves `vref` by 25 mV instead of 9 mV, because the extraction couples the amplifier's inputs `va` and `vb` unequally to the rail and to nets that follow it, and couples `vref` to the rail and to `vb` (Design failures, vref through the supply step on the drawn core). No reset fires, since `rst_n` stays at 0.97 of the rail. The highest rising threshold of the thirty seeds is 3.003 V at ss_cold, 3 mV over the bottom of the operating range, since the drawn units draw their mismatch apart and the window between the 2.93 V of `hold_between` and 3.0 V is only 70 mV. The phase margin falls by 3 to 6 degrees on the drawn core, and the architecture gives the reason (Architecture, Drawn core).
+Two rows of the earlier benches are missed on the drawn core and stand in `signoff/pending`. The step moves `vref` by 25 mV instead of 9 mV, because the extraction couples the amplifier's inputs `va` and `vb` unequally to the rail and to nets that follow it, and couples `vref` to the rail and to `vb` (Design failures, vref through the supply step on the drawn core). No reset fires, since `rst_n` stays at 0.97 of the rail. The highest rising threshold of the thirty seeds is 3.003 V at ss_cold, 3 mV over the bottom of the operating range, since the drawn units draw their mismatch apart and the window between the 2.93 V of `hold_between` and 3.0 V is only 70 mV. The phase margin falls by 3 to 6 degrees on the drawn core, and the architecture gives the reason (Architecture, Drawn core).
+
+The power-up benches of 30, 100 and 300 us, the settling rows on every power-up bench and the `psrr` bench were added after a review of the drawn core (Design review, Review of the drawn core). Their misses stand in `signoff/pending` too. After ramps of 30 to 300 us at ss_cold the reference starts late and the release comes 371 to 471 us after the crossing, because the amplifier's sink bias and tail lag the rail. On every ramp but the 10 ms one `vref` overshoots by 6 to 92 % and rings back up to 49 mV below its final value. The supply rejection in the loop's band is -47 to -49 dB at 1 kHz and -19 to -21 dB at 10 kHz. The changes tried against these rows and the reason each was not kept are in the architecture (Architecture, Start-up and supply rejection). The schematic column of the new release rows comes from `signoff sim` of the design with `--schematic`, recorded as attempt 0 in `runs/attempts/startup.txt`, and that of the supply rejection from attempt 0 in `runs/attempts/supply_path.txt`.
 
 The Verilog-A model (`doc/model.rst`) takes every parameter from block benches of the transistors at the corner, and its falling threshold on the 1 ms ramp lies within 1.1 mV of the drawn core's at every corner. On the record of falls from 10 us to 10 ms (`runs/model_ramps.txt`) it stays within 1.1 mV on falls of 1 ms and slower and reads 14 to 17 mV low on the 100 us fall, because it leaves out the movement of `vref` with the rail's slew (`runs/attempts/model_ramps.txt`). The `stress` bench, which no row uses, prints the largest voltages across the terminals of any sg13_hv device; at ff_hot the gate sees up to 3.65 V against the kit's 3.3 V rating, and the bias start-up's pull-up sees 4.41 V from drain to source for a few tens of nanoseconds when a fast rail edge pulls its drain below vss (Datasheet, Device voltages).
 
@@ -123,10 +133,10 @@ python3 -m pip install numpy pytest matplotlib && make characterise
 The tests (the project's own tests of its measurement and layout code, the layout rules on the drawn core, then `signoff run` on every configuration in `signoff/`) are run by:
 
 ```
-python3 -m pip install numpy pytest && make test
+python3 -m pip install numpy pytest && make -j4 test
 ```
 
-`.ci/run` installs what it uses, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs what it uses, runs `make -j4 test` and prints `signoff/pending`. With `-j4` the tests, the layout rules and the two sign-off runs go side by side.
 
 | Make target | What it does |
 |---|---|
