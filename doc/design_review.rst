@@ -289,7 +289,7 @@ The C_T clamp was reviewed before it was built into the candidate circuits, by w
 Review of the drawn core
 ------------------------
 
-The drawn core was run again after it met every row of the specification at the three corners, with more nodes saved, an AC run of the supply path from the loop bench's operating point, and power-up ramps between those of the benches. The findings below are numbered as that review numbered them, and only those that this revision of the core takes up are listed. The rows they name are run by ``signoff run signoff/chrono_warden.toml`` on the drawn core, and the attempts that did not meet a row are recorded in ``runs/attempts/``.
+The drawn core was run again after it met every row of the specification at the three corners, with more nodes saved, an AC run of the supply path from the loop bench's operating point, and power-up ramps between those of the benches. The findings below keep that review's numbers, and only those that the benches added after it answer are listed. The rows they name are run by ``signoff run signoff/chrono_warden.toml`` on the drawn core, and the attempts that did not meet a row are recorded in ``runs/attempts/``.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ The drawn core was run again after it met every row of the specification at the 
    * - D3
      - On a 10 us power-up to 2.93 V at tt ``vref`` overshoots to 0.94 V and comes back to 0.586 V, 12 mV below its final value, which opens windows in which the comparator calls the rail good below its threshold.
      - moderate
-     - Not met. The kick node emptied by a copy of the mirror current halves the overshoot on the 30 us to 300 us ramps, but it moves the release after the 100 us ramp at tt outside its window, so it is not kept (Design failures, Start-up on every power-up ramp).
+     - Not met. The kick node emptied by a copy of the mirror current cuts the overshoot on the 30 us to 300 us ramps, but it moves the release after the 100 us ramp at tt outside its window, so it is not kept (Design failures, Start-up on every power-up ramp).
      - ``overshoot_*`` and ``undershoot_*`` on every power-up bench at every corner, read from the rail's pass through 2.0 V. Listed in ``signoff/pending``. ``runs/attempts/startup.txt``.
    * - D8
      - After a 100 us power-up at ss_cold ``vref`` stays near 0 V for 200 us and ``rst_n`` rises 473 us after the rail crossed 2.90 V, outside the 80 to 320 us window, because the amplifier's sink bias and tail lag and the DC start-up's 5 nA is slow.
