@@ -424,8 +424,8 @@ def loop(voltage_table, current_table, supply_table, at=1e6):
 PSRR_FREQUENCIES = {"psrr_1k_db": 1e3, "psrr_10k_db": 1e4, "psrr_100k_db": 1e5, "psrr_1m_db": 1e6, "psrr_10m_db": 1e7}
 
 
-def psrr(table, output="v(vref)"):
-    """20 log10 |vref / vdd| at each frequency of PSRR_FREQUENCIES, interpolated on a log axis."""
+def rejection(table, output="v(vref)"):
+    """Frequency and 20 log10 |output / vdd| of a supply run."""
     frequency = numpy.real(column(table, "frequency"))
     rail = column(table, "v(vdd)")
     if numpy.any(numpy.abs(rail) == 0):
@@ -433,7 +433,12 @@ def psrr(table, output="v(vref)"):
     ratio = numpy.abs(column(table, output) / rail)
     if numpy.any(ratio == 0):
         raise MeasureError(f"{output} has no AC voltage at some frequency")
-    decibels = 20.0 * numpy.log10(ratio)
+    return frequency, 20.0 * numpy.log10(ratio)
+
+
+def psrr(table, output="v(vref)"):
+    """20 log10 |vref / vdd| at each frequency of PSRR_FREQUENCIES, interpolated on a log axis."""
+    frequency, decibels = rejection(table, output)
     figures = {}
     for name, at in PSRR_FREQUENCIES.items():
         # ngspice may end a decade sweep a rounding error short of its stop frequency.

@@ -163,14 +163,9 @@ def supply_rejection(run):
     for corner in corners_of(run, "psrr"):
         folder = run_folder(run, "psrr", corner)
         try:
-            table = measure.read_table(os.path.join(folder, "psrr.txt"))
-            frequency = numpy.real(measure.column(table, "frequency"))
-            ratio = numpy.abs(measure.column(table, "v(vref)") / measure.column(table, "v(vdd)"))
+            curves[corner] = measure.rejection(measure.read_table(os.path.join(folder, "psrr.txt")))
         except measure.MeasureError as error:
-            raise DatasheetError(str(error)) from None
-        if not numpy.all(ratio > 0):
-            raise DatasheetError(f"{folder}: vref has no AC voltage at some frequency")
-        curves[corner] = (frequency, 20.0 * numpy.log10(ratio))
+            raise DatasheetError(f"{folder}: {error}") from None
         sources.append(core_source(os.path.join(folder, "cells.spice")))
     return curves, described(sources)
 
