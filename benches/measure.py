@@ -132,22 +132,34 @@ def fraction(rail, signal):
 HALF = 0.5
 
 
-def rising_crossing(table, released, band=0.01):
-    """When the rail passed the static rising threshold that was in force up to the release.
+def rising_threshold(table, released):
+    """The static rising threshold in force up to a release, as a rail voltage.
 
-    The threshold is the settled vref over the tap's share of the rail, both read 1 us before the
-    release while the rising ratio still applies, so the comparator's lag counts in the delay.
-    The crossing is the first one after the rail was last `band` below the threshold, because
-    the comparator's own flip dips the rail by a few millivolts through the source resistance.
+    It is the settled vref over the tap's share of the rail, both read 1 us before the release
+    while the rising ratio still applies, so the comparator's lag counts in the delay.
     """
     time, rail = column(table, "time"), column(table, "v(vdd)")
     before = released - 1e-6
     share = value_at(time, column(table, "tap"), before) / value_at(time, rail, before)
-    threshold = value_at(time, column(table, "vref"), before) / share
-    low = numpy.nonzero((rail < threshold - band) & (time < released))[0]
+    return value_at(time, column(table, "vref"), before) / share
+
+
+def crossing_into(time, rail, threshold, after, before, band=0.01):
+    """The rail's rise through the threshold, the first one after it was last `band` below it.
+
+    The comparator's own flip dips the rail by a few millivolts through the source resistance,
+    and the dip's recrossing is not the crossing.
+    """
+    low = numpy.nonzero((rail < threshold - band) & (time > after) & (time < before))[0]
     if not len(low):
         return None
-    return first_crossing(time, rail, threshold, "rise", after=time[low[-1]], before=released)
+    return first_crossing(time, rail, threshold, "rise", after=time[low[-1]], before=before)
+
+
+def rising_crossing(table, released, band=0.01):
+    """When the rail passed the static rising threshold that was in force up to the release."""
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    return crossing_into(time, rail, rising_threshold(table, released), -math.inf, released, band)
 
 
 def trip(table, down, up):
@@ -243,6 +255,37 @@ def held(table, low=1.2):
         return {}
     figures = {"rst_max_frac": float(numpy.max(window(time, reset, start, time[-1])[1]))}
     figures.update(settling(time, rail, column(table, "vref")))
+    return figures
+
+
+def cycle(table, low=1.2):
+    """Release delay and highest reset on the return from a loss of the rail below `low` after a release.
+
+    The threshold is the static rising one of the first release, since vref has not settled again
+    when a fault releases early on the return. The hold is watched from the rail's return through
+    `low` up to its rise through the threshold. The release is the first rise of reset after the
+    return, or the return itself where reset is already high there, so an early release gives a
+    delay below zero.
+    """
+    time, rail = column(table, "time"), column(table, "v(vdd)")
+    reset = fraction(rail, column(table, "v(rst_n)"))
+    first = first_crossing(time, reset, HALF, "rise")
+    if first is None:
+        raise MeasureError("reset is not released before the loss of the rail")
+    threshold = rising_threshold(table, first)
+    lost = first_crossing(time, rail, low, "fall", after=first)
+    if lost is None:
+        raise MeasureError(f"the rail does not fall below {low:g} V after the release")
+    back = first_crossing(time, rail, low, "rise", after=lost)
+    if back is None:
+        raise MeasureError(f"the rail does not return above {low:g} V")
+    crossed = crossing_into(time, rail, threshold, back, time[-1])
+    if crossed is None:
+        raise MeasureError(f"the rail does not return above its rising threshold of {threshold:.3f} V")
+    figures = {"rst_max_frac": float(numpy.max(window(time, reset, back, crossed)[1]))}
+    released = back if value_at(time, reset, back) > HALF else first_crossing(time, reset, HALF, "rise", after=back)
+    if released is not None:
+        figures["release_us"] = 1e6 * (released - crossed)
     return figures
 
 
@@ -452,7 +495,7 @@ def psrr(table, output="v(vref)"):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "dip", "dip_depth", "dwell", "late", "step", "supply", "loop", "psrr"))
+    parser.add_argument("bench", choices=("trip", "fall", "powerup", "held", "cycle", "dip", "dip_depth", "dwell", "late", "step", "supply", "loop", "psrr"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--down", type=float)
     parser.add_argument("--up", type=float)
@@ -479,6 +522,8 @@ def main(arguments=None):
             figures = powerup(table())
         elif options.bench == "held":
             figures = held(table())
+        elif options.bench == "cycle":
+            figures = cycle(table())
         elif options.bench == "dip":
             figures = dips(table())
         elif options.bench == "dip_depth":

@@ -60,6 +60,8 @@ xreqn3 reqn2 ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.
 xlatchp1 latchp request vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
 xlatchp2 notdischarge discharge latchp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
 xlatchp3 notdischarge notempty latchp vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ rated length, rail swing
+* clear sets the latch against its pull-up, two pmos in series that it outdrives several times.
+xlatchnc notdischarge clear vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as wide as xlatchn1
 xlatchn1 notdischarge request vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ request sets the latch, wider to win
 xlatchn2 notdischarge discharge latchn vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding path, weak
 xlatchn3 latchn notempty vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding path, weak
@@ -87,7 +89,10 @@ xemptyr emptymirror vss emptytail vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=
 xemptyd emptymirror emptymirror vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror load
 xemptyo emptysense emptymirror vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror load
 xemptyg notempty emptysense vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, sinks notempty fast
-xemptyl notempty ib vdd vdd sg13_hv_pmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up from the bias, about 1 nA
+* The pull-up must recharge notempty as fast as a slowly returning rail restarts the bias, so
+* that C_T reads as not empty until the sense pulls notempty down. It draws current only while
+* C_T is empty, in reset.
+xemptyl notempty ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of the diode, 5 nA
 
 * C_T against vref, 5 nA tail
 xcmpt cmptail ib vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 nA tail, starved
@@ -137,11 +142,23 @@ xoutn2 rst_n notrelease vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p 
 xhysp hys rst_n vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
 xhysn hys rst_n vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
 
+* Rail memory. After a loss of the rail the guards above still hold their charge while the
+* bias that refreshes them has stopped. armed follows the rail down through xarm and is left
+* low on a fast return, so clear sets the discharge latch and holds irdy and qualify at vss
+* until the bias has recharged armed.
+xarm armed ib vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of the diode, 10 nA
+xarmcap armed vss cap_cmim w=8u l=8u $ 96 fF, far above the inverter's gates, so armed stays low as the rail returns
+xclearp clear armed vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ unstarved, so it needs no bias; long for a small crowbar
+xclearn clear armed vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ threshold about 0.4 of the rail
+xclearrdy irdy clear vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
+xclearqual qualify clear vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ rated length, rail swing
+
 * estimated wire loads
 * The logic nodes carry 20 fF, the NAND stack's inner nodes 5 fF and the nodes of the two small
-* comparators 10 fF. The Schmitt triggers' inner and starved supply nodes, and the release
-* trigger's output, carry 50 fF. With only their junctions there, or with 20 fF, a slow
-* regenerative flip stopped the simulator on a timestep too small.
+* comparators 10 fF. The Schmitt triggers' inner and starved supply nodes, the release
+* trigger's output and clear, which moves slowly into the discharge latch, carry 50 fF. With
+* only their junctions there, or with 20 fF, a slow regenerative flip stopped the simulator on
+* a timestep too small.
 cwire_qualsense qualsense vss 20f
 cwire_qualtop qualtop vss 50f
 cwire_qualpu qualpu vss 50f
@@ -176,5 +193,6 @@ cwire_release release vss 50f
 cwire_notrelease notrelease vss 20f
 cwire_outp outp vss 20f
 cwire_outq outq vss 20f
+cwire_clear clear vss 50f
 
 .ends timer

@@ -69,6 +69,8 @@ On power-up the timer's discharge holds the timing capacitor C_T empty and ``rst
 
 When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 5 to 8 us sets the assertion time. A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
 
+A loss of the rail stops the bias that the timer's guards depend on. The timer keeps a memory of the rail, and when the rail returns quickly from below about half its value it holds C_T empty and ``rst_n`` low, and starts the qualifier and the ready flag from not good, until the bias has restarted. On slower returns, on which the bias restarts early, the discharge latch holds C_T empty until its own empty sense, biased and running, reads it empty. The release after a loss of the rail therefore also takes the full delay after the rising crossing. After the rail has been lost to 0 V or 0.5 V for 20 us it comes 178 to 270 us after the crossing on a 10 us return, 206 to 333 us on a 100 us return, where ss_cold starts as late as after a 100 us power-up, and 150 to 281 us on a 200 us return (Known limits).
+
 Electrical characteristics
 --------------------------
 
@@ -241,11 +243,12 @@ These are open and stand in ``signoff/pending`` with their reasons.
 - The 200 mV step moves ``vref`` by 25.2 to 25.5 mV on the drawn core, against 10 mV of the project's own limit and 8.7 to 9.0 mV on the schematic. The extraction couples the amplifier's inputs unequally to the rail. No reset fires, since ``rst_n`` stays at 0.97 of the rail or more.
 - The highest rising threshold of the thirty fixed seeds is 3.003 V at ss_cold on the drawn core, 3 mV over the bottom of the operating range, so such a part would not release on a rail held at exactly 3.0 V.
 - The falling threshold misses the stretch window of ±50 mV on one of the thirty seeds.
+- When the rail is lost to 0 V and returns with 1 us edges, ``rst_n`` stands at 0.47 of the rail at ss_cold for about 50 ns as the rail passes 1.2 V on its way back. The rail falls faster than reset asserts, so ``rst_n`` keeps about 0.3 V on its load through the loss, and the output's pull-up conducts before its pull-down on a 3 V/us rise. The release that follows takes the full delay.
 - The rail reaches 3.6 V at ff_hot, above the kit's 3.3 V rating of the sg13_hv gate (Device voltages).
 - ``rail_ok`` can be high during power-up while ``rst_n`` is held low, for example from 9 to 57 us into a 10 us power-up at tt, because it follows the comparator before the reference has settled. Use ``rst_n`` as the power-good signal.
 - A DC operating point of the whole macro does not converge at every corner, so a chip-level simulation with the transistors should start from a power-up transient. The model has no such limit.
-- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail.
+- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail. For the same reason the release comes 333 us after the crossing when the rail returns in 100 us from a loss to 0 V at ss_cold.
 - On every power-up ramp but the 10 ms one, ``vref`` overshoots its final value by 6 to 92 % and comes back 1.2 to 49 mV below it, against 10 % and 1 mV, most at ff_hot. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
 - ``vref``/vdd in the loop's band is -46.9 to -49.0 dB at 1 kHz and -18.9 to -20.9 dB at 10 kHz on the drawn core, against -50 and -28 dB.
-- Runs of the drawn core outside the sign-off's benches found two more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner. Neither case is a bench of the sign-off yet.
+- Runs of the drawn core outside the sign-off's benches found three more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner, and so does a loss of the rail to 0 V for 100 us with 10 us edges at tt, which runs through with KLU and releases 221 us after the crossing. None of these cases is a bench of the sign-off yet.
 - At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).

@@ -315,3 +315,38 @@ The drawn core was run again after it met every row of the specification at the 
      - serious
      - Not met. Every fix tried that started the core in time either broke the DC operating point, slowed the 10 us ramp at ss_cold or overshot (Design failures, Start-up on every power-up ramp).
      - ``hold_30us``, ``release_30us``, ``hold_100us``, ``release_100us``, ``hold_300us`` and ``release_300us`` beside the 10 us, 1 ms and 10 ms benches, at every corner, and the release against the ramp in the datasheet. The release rows that are missed are listed in ``signoff/pending``.
+
+Review of the rail memory
+-------------------------
+
+The timer's memory of the rail (Architecture, Loss of the rail) was reviewed before it was built, against the specification and the changed plan, with runs of the changed timer on the drawn core at losses of the rail between those of its benches. The first row is the fault that the change answers. The fixes were built and run, and the rows they name run in ``signoff run signoff/chrono_warden.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - After a release, a loss of the rail to 0 V or 0.5 V for 20 us released ``rst_n`` within a microsecond of the return, because the guards kept their charge while the bias that refreshes them had stopped.
+     - serious
+     - The timer's memory of the rail sets the discharge latch and clears ``irdy`` and ``qualify`` until the bias has restarted.
+     - ``cycle_zero``, ``cycle_half`` and ``cycle_slow``, release and hold rows at every corner.
+   * - L2
+     - At ff_hot, with the rail lost to 0 V for 20 us and brought back over 200 us, the bias restarts from about 1 V and ``armed`` follows the rail up, so ``clear`` never acts. The latch lets go with C_T at 0.39 V, because its empty sense reads empty while unbiased, and ``rst_n`` is high for 3 us at a 1.25 V rail, 90 us before the crossing. The design without the memory does the same.
+     - serious
+     - The empty sense's pull-up carries 5 nA instead of 1 nA, so it recharges ``notempty`` as the bias restarts and C_T reads as not empty until the sense reads it empty. The latch then holds the discharge until C_T is empty whatever the ready flag and the qualifier say. The latch now lets go with C_T at 0 V on the 100 and 200 us returns at ff_hot.
+     - ``cycle_200us``, a 200 us return, release and hold rows at every corner.
+   * - L3
+     - At ff_hot on the 100 us return ``clear`` is high only from 0.9 to 1.2 V of rail, and the latch let go with C_T at 0.23 V against a ``vref`` of 0.02 V. The ready flag fell before the C_T comparator could release.
+     - minor
+     - The same pull-up as L2 holds the discharge until C_T is empty.
+     - ``cycle_slow``, release and hold rows at every corner.
+   * - L4
+     - At tt on the 200 us return the first changed timer stopped ngspice on a time step too small, which KLU runs through.
+     - minor
+     - The timer as built runs ``cycle_200us`` through with the default solver at every corner.
+     - ``cycle_200us`` at tt.

@@ -227,6 +227,95 @@ def test_settling_needs_a_reference_and_a_rail(tmp_path):
         measure.held(table)
 
 
+# Loss of the rail
+
+def cycle_table(tmp_path, delay=200e-6, low=0.0, back=10e-6, bumps=(), early=None):
+    """Released at 190 us, the rail lost to `low` from 600 us and back over `back`; reset `delay` after the return's crossing of 2.97 V."""
+    returned = 630e-6 + back
+    time = numpy.union1d(numpy.round(numpy.linspace(0, 1.2e-3, 120001), 12), numpy.round([600e-6, 610e-6, 630e-6, returned], 12))
+    rail = numpy.interp(time, [0, 10e-6, 600e-6, 610e-6, 630e-6, returned, 1.2e-3], [0, 3.3, 3.3, low, low, 3.3, 3.3])
+    crossed = 630e-6 + back * (2.97 - low) / (3.3 - low)
+    reset = pulse(time, 190e-6, 601e-6) + pulse(time, crossed + delay, 1.0)
+    for start, height in bumps:
+        reset += height * pulse(time, start, start + 0.2e-6)
+    if early is not None:
+        reset += pulse(time, early, early + 3e-6)
+    # vref is still starting when a fault releases early, so only the first release's threshold is good
+    reference = numpy.interp(time, [0, 100e-6, 605e-6, 640e-6, 700e-6, 1.2e-3], [0, 0.6, 0.6, 0.1, 0.6, 0.6])
+    return write(tmp_path / "waves.txt", {"time": time, "v(vdd)": rail, "v(rst_n)": rail * reset,
+                                          "tap": rail * 0.6 / 2.97, "vref": reference}), crossed
+
+
+@pytest.mark.parametrize("back", [10e-6, 100e-6])
+def test_cycle_counts_from_the_first_release_threshold(tmp_path, back):
+    table, crossed = cycle_table(tmp_path, delay=200e-6, back=back)
+    figures = measure.cycle(table)
+    assert figures["release_us"] == pytest.approx(200, abs=0.1)
+    assert figures["rst_max_frac"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cycle_early_release_gives_a_short_delay(tmp_path):
+    # an early pulse 1 us after the return's crossing comes before the proper release
+    table, crossed = cycle_table(tmp_path, low=0.5)
+    table, crossed = cycle_table(tmp_path, low=0.5, early=crossed + 1e-6)
+    assert measure.cycle(table)["release_us"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_cycle_release_below_the_threshold_is_negative_and_not_held(tmp_path):
+    # on a 100 us return the rail passes 1.75 V at 683 us, 33 us before it crosses 2.97 V
+    table, crossed = cycle_table(tmp_path, back=100e-6, early=683e-6)
+    figures = measure.cycle(table)
+    assert figures["release_us"] == pytest.approx(1e6 * (683e-6 - crossed), abs=0.05)
+    assert figures["release_us"] < -30
+    assert figures["rst_max_frac"] == pytest.approx(1.0)
+
+
+def test_cycle_reset_high_at_the_return(tmp_path):
+    table, crossed = cycle_table(tmp_path, back=100e-6)
+    time = table["time"]
+    table["v(rst_n)"] = numpy.where((time > 630e-6) & (time < 680e-6), table["v(vdd)"], table["v(rst_n)"])
+    figures = measure.cycle(table)
+    # the rail passes 1.2 V on its way back at 630 + 100 * 1.2 / 3.3 us
+    assert figures["release_us"] == pytest.approx(1e6 * (630e-6 + 100e-6 * 1.2 / 3.3 - crossed), abs=0.05)
+    assert figures["rst_max_frac"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("bumps", [[(670e-6, 0.05), (690e-6, 0.3)], [(670e-6, 0.3), (690e-6, 0.05)]])
+def test_cycle_takes_the_highest_bump_on_the_return(tmp_path, bumps):
+    # on its 100 us return the rail passes 1.2 V at 666 us and 2.97 V at 720 us
+    table, crossed = cycle_table(tmp_path, back=100e-6, bumps=list(bumps) + [(650e-6, 0.8), (725e-6, 0.9)])
+    assert measure.cycle(table)["rst_max_frac"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_cycle_needs_a_release_a_loss_and_a_return(tmp_path):
+    table, crossed = cycle_table(tmp_path)
+    never = dict(table, **{"v(rst_n)": numpy.zeros_like(table["time"])})
+    with pytest.raises(measure.MeasureError):
+        measure.cycle(never)
+    kept = dict(table, **{"v(vdd)": numpy.maximum(table["v(vdd)"], 1.5)})
+    with pytest.raises(measure.MeasureError):
+        measure.cycle(kept)
+    time = table["time"]
+    lost = dict(table, **{"v(vdd)": numpy.where(time > 620e-6, 0.0, table["v(vdd)"])})
+    with pytest.raises(measure.MeasureError):
+        measure.cycle(lost)
+    short = dict(table, **{"v(vdd)": numpy.where(time > 620e-6, numpy.minimum(table["v(vdd)"], 2.5), table["v(vdd)"])})
+    with pytest.raises(measure.MeasureError):
+        measure.cycle(short)
+    del table["tap"]
+    with pytest.raises(measure.MeasureError):
+        measure.cycle(table)
+
+
+def test_cycle_on_the_command_line(tmp_path, capsys):
+    cycle_table(tmp_path, delay=150e-6)
+    assert measure.main(["cycle", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["release_us"]) == pytest.approx(150, abs=0.1)
+    (tmp_path / "waves.txt").write_text("time v(vdd) v(rst_n) tap vref\n0 0 0 0 0\n1e-6 3.3 x 0.6 0.6\n2e-6 3.3 0 0.6 0.6\n")
+    assert measure.main(["cycle", "--folder", str(tmp_path)]) == 2
+
+
 # Held and dips
 
 def test_held_sees_a_late_release(tmp_path):
