@@ -250,5 +250,5 @@ These are open and stand in ``signoff/pending`` with their reasons.
 - After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail. For the same reason the release comes 333 us after the crossing when the rail returns in 100 us from a loss to 0 V at ss_cold.
 - On every power-up ramp but the 10 ms one, ``vref`` overshoots its final value by 6 to 92 % and comes back 1.2 to 49 mV below it, against 10 % and 1 mV, most at ff_hot. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
 - ``vref``/vdd in the loop's band is -46.9 to -49.0 dB at 1 kHz and -18.9 to -20.9 dB at 10 kHz on the drawn core, against -50 and -28 dB.
-- Runs of the drawn core outside the sign-off's benches found three more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner, and so does a loss of the rail to 0 V for 100 us with 10 us edges at tt, which runs through with KLU and releases 221 us after the crossing. None of these cases is a bench of the sign-off yet.
+- Runs of the drawn core outside the sign-off's benches found two more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner. Neither case is a bench of the sign-off yet.
 - At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).

@@ -171,7 +171,7 @@ Latch opened by an unbiased empty sense
    With the rail brought back over 200 us instead of 10 us, the bias restarts from about 1 V of rail and ``armed`` follows the rail up, so ``clear`` does not act. At ff_hot the latch then let go with C_T at 0.39 V, because the empty sense's pull-up came from the bias and ``notempty`` stayed low, and ``rst_n`` was high for 3 us at a 1.25 V rail, as it was without the memory. On the 100 us return at ff_hot ``clear`` acted only from 0.9 to 1.2 V of rail, and the latch let go with C_T at 0.23 V before the ready flag fell. The pull-up now carries 5 nA, an eighth of the bias diode, so ``notempty`` recovers as the bias restarts and reads not empty until the sense pulls it down. On the 200 us return at ff_hot the latch now lets go with C_T at 0 V, the release comes 150 us after the crossing and ``rst_n`` stays below 1e-4 of the rail. A pull-up that needs no bias, a 0.3/800 um pmos with its gate on vss, did the same but moved the simulator's stops (below).
 
 Time step too small with the memory in place
-   Each version of the memory moved the sign-off's time-step stops to other runs, always at an npn13G2 unit of the reference core or at ``pbias``, which names only the first device that failed to converge. The first latch set added a pmos driven by ``clear`` in series with the latch's pull-up as well as the nmos. With it ngspice stopped in the ``dip`` bench at ff_hot at the fall of its seventh dip, in the supply current run at ff_hot, in the 10 ms power-up at ss_cold and in the ``model`` bench's timer run at tt. The ``dip`` bench stopped at the same instant with 48 or 96 fF on ``armed``, with a resistor ahead of it and with a weaker charging copy, and ran through once the series pmos and its inner node were removed, so ``clear`` now sets the latch with the nmos alone, which outdrives the pull-up's two pmos in series several times. That version stopped the 10 ms power-up at tt and the ``model`` bench's timer run at tt and ff_hot, which ran through with 50 fF on ``clear`` instead of 20 fF, in line with the other slow nodes that feed a latch. With a 0.3/800 um pmos with its gate on vss as the empty sense's pull-up, the supply current run and the slow trip run at ff_hot stopped 68 and 80 us into their power-up, at the comparator's flip while ``vref`` settles onto the tap. With two such devices in series, whose inner node floats, those runs, the 10 ms power-up at ss_cold, the ``model`` bench's timer run at tt and the returns of ``cycle_zero`` at ff_hot and of ``cycle_1us`` at tt and ff_hot stopped. The pull-up is now a short copy of the bias diode.
+   Each version of the memory moved the sign-off's time-step stops to other runs, always at an npn13G2 unit of the reference core or at ``pbias``, which names only the first device that failed to converge. The first latch set added a pmos driven by ``clear`` in series with the latch's pull-up as well as the nmos. With it ngspice stopped in the ``dip`` bench at ff_hot at the fall of its seventh dip, in the supply current run at ff_hot, in the 10 ms power-up at ss_cold and in the ``model`` bench's timer run at tt. The ``dip`` bench stopped at the same instant with 48 or 96 fF on ``armed``, with a resistor ahead of it and with a weaker charging copy, and ran through once the series pmos and its inner node were removed, so ``clear`` now sets the latch with the nmos alone, which outdrives the pull-up's two pmos in series several times. That version stopped the 10 ms power-up at tt and the ``model`` bench's timer run at tt and ff_hot, which ran through with 50 fF on ``clear`` instead of 20 fF, in line with the other slow nodes that feed a latch. With a 0.3/800 um pmos with its gate on vss as the empty sense's pull-up, the supply current run and the slow trip run at ff_hot stopped 68 and 80 us into their power-up, at the comparator's flip while ``vref`` settles onto the tap. With two such devices in series, whose inner node floats, those runs, the 10 ms power-up at ss_cold, the ``model`` bench's timer run at tt and the returns of ``cycle_zero`` at ff_hot and of ``cycle_1us`` at tt and ff_hot stopped. The pull-up is now a short copy of the bias diode. Last, the ``model`` bench's timer run, a 10 ms power-up with KLU, stopped at the qualifier's flip near 2.5 V at ss_cold on the copy with the planted divider fault, so the planted fault went uncaught there. With steps of at most 1 us instead of 2 us it runs through at every corner with and without the fault, and without KLU it stopped at that flip at tt and ff_hot as well.
 
 Behavioural model and measurements
 ----------------------------------
