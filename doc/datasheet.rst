@@ -214,7 +214,7 @@ The ``model`` bench fits every parameter at each corner from block benches of th
      - 2.8844 / 2.8976 / 2.8743 V
      - 2.8850 / 2.8987 / 2.8744 V
    * - Difference (``model_agreement``)
-     - 0.60 / 1.09 / 0.12 mV
+     - 0.60 / 1.09 / 0.11 mV
      -
    * - Rising threshold
      - 2.9490 / 2.9646 / 2.9361 V

@@ -138,7 +138,7 @@ The ``model`` bench runs the trip bench's ramps (3.3 to 2.6 V in 1 ms and back) 
      - 2.8844 / 2.8976 / 2.8743 V
      - 2.8850 / 2.8987 / 2.8744 V
    * - Difference (``vfall_err_mv``)
-     - 0.60 / 1.09 / 0.12 mV
+     - 0.60 / 1.09 / 0.11 mV
      -
    * - Rising threshold
      - 2.9490 / 2.9646 / 2.9361 V

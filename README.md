@@ -58,7 +58,7 @@ The figures come from three kinds of run of the same design. The drawn core colu
 | vref/vdd at 10 kHz, loop closed (`psrr_10k`) | at most −28 dB | −30.7 / −30.7 / −30.5 dB | −18.9 / −20.6 / −20.9 dB | | not met, pending |
 | Lowest NAND input through the step, the qualifier (`step.qual_min_frac`) | | 0.943 of the rail at every corner | 0.943 of the rail at every corner | | no row |
 | Assertion after 2.90 V on a 1 V/us fall (`assert_time`) | at most 10 us | 7.4 / 5.4 / 6.9 us | 8.2 / 5.8 / 8.0 us | | met |
-| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | up to 4.0e-6 | up to 8.3e-6 | | met |
+| Highest rst_n, 10 us power-up from 1.2 V (`hold_fast`) | at most 0.1 of the rail | up to 4.0e-6 | up to 6.3e-6 | | met |
 | Highest rst_n, 1 ms power-up from 1.2 V (`hold_mid`) | at most 0.1 of the rail | up to 8.1e-4 | up to 9.9e-4 | | met |
 | Highest rst_n, 30, 100 and 300 us power-ups from 1.2 V (`hold_30us`, `hold_100us`, `hold_300us`) | at most 0.1 of the rail | | up to 7.2e-4 | | met |
 | vref overshoot on power-up, from the rail's pass through 2.0 V (`overshoot_*`) | at most 10 % | | 6.1 to 92 %; 10 ms ramp 0.1 to 0.3 % | | not met but on the 10 ms ramp, pending |
@@ -82,7 +82,7 @@ The figures come from three kinds of run of the same design. The drawn core colu
 | Supply current, ff, 3.6 V, 70 C (stretch) | at most 3.0 uA | 1.52 uA | 1.51 uA | | met, stretch |
 | Hand-predicted phase margin against ngspice (`hand_pm`) | at most 5 deg | 1.7 deg | 2.3 deg | | met |
 | Hand-predicted unity-gain frequency against ngspice (`hand_ugf`) | at most 25 % | 20.3 % | 20.0 % | | met |
-| Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV | not run | 0.60 / 1.09 / 0.12 mV | | met |
+| Model's falling threshold against the transistors (`model_agreement`) | at most 10 mV | not run | 0.60 / 1.09 / 0.11 mV | | met |
 | Model's falling threshold (`model_vfall`) | 2.80 to 3.00 V | not run | | 2.884 / 2.898 / 2.874 V | met |
 
 The drawn core (Layout of the reference core) is 465.5 × 327.1 um, 0.152 mm², with 11.4 pF of extracted wiring capacitance, and `signoff run signoff/refcore.toml` finds it clean in the kit's DRC deck and matched by LVS. Its own row, `vref` of the core alone, is 0.595 to 0.601 V against 0.570 to 0.630 V. The project's own script finds no LU.b or wide-line spacing violation, with every N+ point within 16.8 um of a substrate tie.
