@@ -247,7 +247,7 @@ These are open and stand in ``signoff/pending`` with their reasons.
 - The rail reaches 3.6 V at ff_hot, above the kit's 3.3 V rating of the sg13_hv gate (Device voltages).
 - ``rail_ok`` can be high during power-up while ``rst_n`` is held low, for example from 9 to 57 us into a 10 us power-up at tt, because it follows the comparator before the reference has settled. Use ``rst_n`` as the power-good signal.
 - A DC operating point of the whole macro does not converge at every corner, so a chip-level simulation with the transistors should start from a power-up transient. The model has no such limit.
-- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail. For the same reason the release comes 333 us after the crossing when the rail returns in 100 us from a loss to 0 V at ss_cold.
+- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail. When the rail returns in 100 us from a loss to 0 V at ss_cold the release comes 333 us after the crossing, as it did before the timer kept a memory of the rail, because the reference settles late on that return and rings back below its final value.
 - On every power-up ramp but the 10 ms one, ``vref`` overshoots its final value by 6 to 92 % and comes back 1.2 to 49 mV below it, against 10 % and 1 mV, most at ff_hot. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
 - ``vref``/vdd in the loop's band is -46.9 to -49.0 dB at 1 kHz and -18.9 to -20.9 dB at 10 kHz on the drawn core, against -50 and -28 dB.
 - Runs of the drawn core outside the sign-off's benches found two more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner. Neither case is a bench of the sign-off yet.

@@ -336,7 +336,7 @@ The timer's memory of the rail (Architecture, Loss of the rail) was reviewed bef
      - The timer's memory of the rail sets the discharge latch and clears ``irdy`` and ``qualify`` until the bias has restarted.
      - ``cycle_zero``, ``cycle_half`` and ``cycle_slow``, release and hold rows at every corner.
    * - L2
-     - At ff_hot, with the rail lost to 0 V for 20 us and brought back over 200 us, the bias restarts from about 1 V and ``armed`` follows the rail up, so ``clear`` never acts. The latch lets go with C_T at 0.39 V, because its empty sense reads empty while unbiased, and ``rst_n`` is high for 3 us at a 1.25 V rail, 90 us before the crossing. The design without the memory does the same.
+     - At ff_hot, with the rail lost to 0 V for 20 us and brought back over 200 us, the bias restarts from about 1 V and ``armed`` follows the rail up, so ``clear`` never acts. The latch lets go with C_T at 0.39 V, because its empty sense reads empty while unbiased, and ``rst_n`` is high for 3 us at a 1.25 V rail, 90 us before the crossing. The timer without the memory released 94 us before the crossing in the same case.
      - serious
      - The empty sense's pull-up carries 5 nA instead of 1 nA, so it recharges ``notempty`` as the bias restarts and C_T reads as not empty until the sense reads it empty. The latch then holds the discharge until C_T is empty whatever the ready flag and the qualifier say. The latch now lets go with C_T at 0 V on the 100 and 200 us returns at ff_hot.
      - ``cycle_200us``, a 200 us return, release and hold rows at every corner.

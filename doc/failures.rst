@@ -159,7 +159,7 @@ Supply rejection at ff_hot (open)
 Loss of the rail
 ----------------
 
-These failures were met while the timer was made to restart after a loss of the rail (Architecture, Loss of the rail). Their figures come from ``signoff sim signoff/chrono_warden.toml`` of the ``cycle_zero``, ``cycle_half``, ``cycle_slow`` and ``dip`` benches on the drawn core, and from copies of those runs with the timer's nodes saved.
+These failures were met while the timer was made to restart after a loss of the rail (Architecture, Loss of the rail). Their figures come from ``signoff sim signoff/chrono_warden.toml`` of the ``cycle_*``, ``dip``, ``iq``, ``trip_slow``, ``pwrup_slow`` and ``model`` benches on the drawn core, and from runs of the same decks with the timer's nodes saved or the loss of the rail changed (``runs/attempts/rail_loss.txt``).
 
 Release on the return from a loss of the rail
    With the rail taken to 0 V for 20 us after a release and brought back in 10 us, ``rst_n`` rose 0.9 us after the rail's rising crossing at tt, and with the rail taken to 0.5 V it rose 0.3 to 0.4 us after it at every corner. On a 100 us return at ff_hot it rose at a 1.75 V rail, 33 us before the crossing. Each early release was a pulse of 2 to 6 us, after which the macro asserted again and released about 200 us later. C_T still held 0.7 V with the rail at 0 V, ``irdy`` and the qualifier's diode node stayed charged, and the bias had stopped, so the sinks that refresh them were off. On the return the ready flag read ready from a 0.9 V rail, and at ff_hot the qualifier read good from 0.75 V. The latch let go of the discharge with C_T at 0.23 V, because its empty sense reads empty until its 1 nA pull-up from the bias has recharged it, and the C_T comparator then saw C_T above a ``vref`` of 0.17 V that had not restarted. The timer now keeps a memory of the rail that sets the latch and clears ``irdy`` and ``qualify`` until the bias has restarted, and the latch's empty sense reads C_T as not empty until its own bias runs (Architecture, Loss of the rail).
@@ -168,7 +168,7 @@ Memory read against the rail
    The first memory read ``armed`` with a pmos from vdd against a 5 nA sink from the bias, so it acted whenever the rail rose more than a pmos threshold above ``armed``. That met the three losses of the rail at tt, but ``armed`` follows the rail down through its charging copy, and on the ``dip`` bench at ff_hot every dip to 2.6 V, 1 V below the rail, set the latch on its return. The shortest release after a dip moved from 119.4 to 137.2 us there, and dips that the comparator does not see became resets. An inverter on ``armed`` trips at about 0.4 of the rail instead, so only a rail that has fallen below about half its value acts.
 
 Latch opened by an unbiased empty sense
-   With the rail brought back over 200 us instead of 10 us, the bias restarts from about 1 V of rail and ``armed`` follows the rail up, so ``clear`` does not act. At ff_hot the latch then let go with C_T at 0.39 V, because the empty sense's pull-up came from the bias and ``notempty`` stayed low, and ``rst_n`` was high for 3 us at a 1.25 V rail, as it was without the memory. On the 100 us return at ff_hot ``clear`` acted only from 0.9 to 1.2 V of rail, and the latch let go with C_T at 0.23 V before the ready flag fell. The pull-up now carries 5 nA, an eighth of the bias diode, so ``notempty`` recovers as the bias restarts and reads not empty until the sense pulls it down. On the 200 us return at ff_hot the latch now lets go with C_T at 0 V, the release comes 150 us after the crossing and ``rst_n`` stays below 1e-4 of the rail. A pull-up that needs no bias, a 0.3/800 um pmos with its gate on vss, did the same but moved the simulator's stops (below).
+   With the rail brought back over 200 us instead of 10 us, the bias restarts from about 1 V of rail and ``armed`` follows the rail up, so ``clear`` does not act. At ff_hot the latch then let go with C_T at 0.39 V, because the empty sense's pull-up came from the bias and ``notempty`` stayed low, and ``rst_n`` was high for 3 us at a 1.25 V rail. The timer without the memory released there too, 94 us before the crossing. On the 100 us return at ff_hot ``clear`` acted only from 0.9 to 1.2 V of rail, and the latch let go with C_T at 0.23 V before the ready flag fell. The pull-up now carries 5 nA, an eighth of the bias diode, so ``notempty`` recovers as the bias restarts and reads not empty until the sense pulls it down. On the 200 us return at ff_hot the latch now lets go with C_T at 0 V, the release comes 150 us after the crossing and ``rst_n`` stays below 1e-4 of the rail. A pull-up that needs no bias, a 0.3/800 um pmos with its gate on vss, did the same but moved the simulator's stops (below).
 
 Time step too small with the memory in place
    Each version of the memory moved the sign-off's time-step stops to other runs, always at an npn13G2 unit of the reference core or at ``pbias``, which names only the first device that failed to converge. The first latch set added a pmos driven by ``clear`` in series with the latch's pull-up as well as the nmos. With it ngspice stopped in the ``dip`` bench at ff_hot at the fall of its seventh dip, in the supply current run at ff_hot, in the 10 ms power-up at ss_cold and in the ``model`` bench's timer run at tt. The ``dip`` bench stopped at the same instant with 48 or 96 fF on ``armed``, with a resistor ahead of it and with a weaker charging copy, and ran through once the series pmos and its inner node were removed, so ``clear`` now sets the latch with the nmos alone, which outdrives the pull-up's two pmos in series several times. That version stopped the 10 ms power-up at tt and the ``model`` bench's timer run at tt and ff_hot, which ran through with 50 fF on ``clear`` instead of 20 fF, in line with the other slow nodes that feed a latch. With a 0.3/800 um pmos with its gate on vss as the empty sense's pull-up, the supply current run and the slow trip run at ff_hot stopped 68 and 80 us into their power-up, at the comparator's flip while ``vref`` settles onto the tap. With two such devices in series, whose inner node floats, those runs, the 10 ms power-up at ss_cold, the ``model`` bench's timer run at tt and the returns of ``cycle_zero`` at ff_hot and of ``cycle_1us`` at tt and ff_hot stopped. The pull-up is now a short copy of the bias diode. Last, the ``model`` bench's timer run, a 10 ms power-up with KLU, stopped at the qualifier's flip near 2.5 V at ss_cold on the copy with the planted divider fault, so the planted fault went uncaught there. With steps of at most 1 us instead of 2 us it runs through at every corner with and without the fault, and without KLU it stopped at that flip at tt and ff_hot as well.

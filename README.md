@@ -93,7 +93,7 @@ Two rows of the earlier benches are missed on the drawn core and stand in `signo
 
 The power-up benches of 30, 100 and 300 us, the settling rows on every power-up bench and the `psrr` bench were added after a review of the drawn core (Design review, Review of the drawn core). Their misses stand in `signoff/pending` too. After ramps of 30 to 300 us at ss_cold the reference starts late and the release comes 371 to 471 us after the crossing, because the amplifier's sink bias and tail lag the rail. On every ramp but the 10 ms one `vref` overshoots by 6 to 92 % and rings back up to 49 mV below its final value. The supply rejection in the loop's band is -47 to -49 dB at 1 kHz and -19 to -21 dB at 10 kHz. The changes tried against these rows and the reason each was not kept are in the architecture (Architecture, Start-up and supply rejection). The schematic column of the new release rows comes from `signoff sim` of the design with `--schematic`, recorded as attempt 0 in `runs/attempts/startup.txt`, and that of the supply rejection from attempt 0 in `runs/attempts/supply_path.txt`.
 
-The benches `cycle_zero`, `cycle_half`, `cycle_slow`, `cycle_200us` and `cycle_1us` release the macro and then take the rail to 0 V or 0.5 V for 20 us and back, with returns of 1 to 200 us. The timer remembers the loss of the rail, holds the discharge and starts the ready flag and the qualifier from not good until the bias has restarted, and its latch holds C_T empty until the empty sense, biased again, reads it empty (Architecture, Loss of the rail), so each release after a loss takes the full delay. Two rows are missed and stand in `signoff/pending`. After the 100 us return at ss_cold the release comes 333 us after the crossing, the late start that follows power-up ramps of 30 to 300 us there. With 1 us edges at ss_cold `rst_n` stands at 0.47 of the rail for about 50 ns as the rail passes 1.2 V on its way back, because it keeps charge on its load through a loss faster than reset asserts.
+The benches `cycle_zero`, `cycle_half`, `cycle_slow`, `cycle_200us` and `cycle_1us` release the macro and then take the rail to 0 V or 0.5 V for 20 us and back, with returns of 1 to 200 us. The timer remembers the loss of the rail, holds the discharge and starts the ready flag and the qualifier from not good until the bias has restarted, and its latch holds C_T empty until the empty sense, biased again, reads it empty (Architecture, Loss of the rail), so each release after a loss takes the full delay. Two rows are missed and stand in `signoff/pending`. After the 100 us return at ss_cold the release comes 333 us after the crossing, as it did before the change, because the reference settles late and rings on that return as after power-up ramps of 30 to 300 us there. With 1 us edges at ss_cold `rst_n` stands at 0.47 of the rail for about 50 ns as the rail passes 1.2 V on its way back, because it keeps charge on its load through a loss faster than reset asserts.
 
 The Verilog-A model (`doc/model.rst`) takes every parameter from block benches of the transistors at the corner, and its falling threshold on the 1 ms ramp lies within 1.1 mV of the drawn core's at every corner. On the record of falls from 10 us to 10 ms (`runs/model_ramps.txt`) it stays within 1.1 mV on falls of 1 ms and slower and reads 14 to 17 mV low on the 100 us fall, because it leaves out the movement of `vref` with the rail's slew (`runs/attempts/model_ramps.txt`). The `stress` bench, which no row uses, prints the largest voltages across the terminals of any sg13_hv device; at ff_hot the gate sees up to 3.65 V against the kit's 3.3 V rating, and the bias start-up's pull-up sees 4.41 V from drain to source for a few tens of nanoseconds when a fast rail edge pulls its drain below vss (Datasheet, Device voltages).
 
