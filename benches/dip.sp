@@ -31,6 +31,10 @@ rsource source vdd 10
 creset rst_n 0 1p
 cgood rail_ok 0 100f
 
+* Every node gets 1 Pohm to ground, under 4 fA at the rail. Without it the 10 ns fall of dip7 stopped
+* the run on a time step too small at ff_hot, at pbias and at the npn units.
+.option rshunt=1e15
+
 .control
 save v(vdd) v(rst_n) v(rail_ok)
 tran 0.1u 3.7m 0 0.3u

@@ -39,7 +39,7 @@ DEVICES = {
     "copy_ready": f"n.{BANDGAP}.xmirdy.{PMOS}",
     "start_sense": f"n.{BANDGAP}.xstart_sense.{PMOS}",
 }
-MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd")
+MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd", "cdg")
 UNITS = {"q1": f"q.{BANDGAP}.xq.xq1_001.qnpn13g2", "q2": f"q.{BANDGAP}.xq.xq2_001.qnpn13g2"}
 NPN_VALUES = ("gm", "cbe", "cbep", "cbcp")
 RESISTORS = {"rz": f"n.{AMPLIFIER}.xzero.nr1", "r_one": f"n.{BANDGAP}.xr1.nr1", "r_two": f"n.{BANDGAP}.xr2a.nr1"}
@@ -52,6 +52,13 @@ RPPD_AREA = 90e-18 / 1e-12
 RPPD_PERIMETER = 25e-18 / 1e-6
 NPN_SUBSTRATE = 2.30e-14 - 1.50e-15
 PGATE_WIRE = 20e-15
+
+# Nets of the drawn core on the loop, and the value of the prediction that each one's capacitance joins
+WIRED_NETS = {"pgate": "cl", "ampout": "cl", "va": "ca", "vb": "cb", "xbandgap_q2": "cq2",
+              "xamplifier_stage1": "c1", "xamplifier_mirror": "c_mirror"}
+# Drawn resistor units, named after their resistor, and the values at the resistor's ends on the loop
+WIRED_CHAINS = {"r2a": ("ca",), "r2b": ("cb",), "r1": ("cb", "cq2"), "rz": ("c1",)}
+TAIL = "xamplifier_tail"
 
 
 # Two-node analysis
@@ -83,13 +90,20 @@ def response(gain, poles_hz, zeros_hz, frequency):
     return value
 
 
-def feedback(frequency, gm_mirror, ga, ca, gb, cb, r1, gq2, cq2, r2):
-    """Mirror gate to the amplifier's differential input, through the two diode nodes of the core."""
+def feedback(frequency, gm_mirror, cdg_mirror, ga, ca, gb, cb, c_pair, r1, gq2, cq2, r2):
+    """Mirror gate to the amplifier's differential input, through the two diode nodes of the core.
+
+    Each mirror's gate-drain transcapacitance puts a right-half-plane zero at gm/cdg in its output
+    current. The pair's gates and wells sit on the tail, which follows the common mode of va and vb,
+    so the pair ties the two nodes together through half a gate's capacitance.
+    """
     s = 2j * math.pi * numpy.asarray(frequency)
-    node_a = 1.0 / (ga + 1.0 / r2 + s * ca)
+    source = gm_mirror - s * cdg_mirror
+    node_a = ga + 1.0 / r2 + s * ca
     diode_b = r1 + 1.0 / (gq2 + s * cq2)
-    node_b = 1.0 / (gb + 1.0 / r2 + 1.0 / diode_b + s * cb)
-    return gm_mirror * (node_b - node_a)
+    node_b = gb + 1.0 / r2 + 1.0 / diode_b + s * cb
+    coupling = s * c_pair
+    return source * (node_a - node_b) / (node_a * node_b + coupling * (node_a + node_b))
 
 
 def predict(point, frequency):
@@ -99,8 +113,8 @@ def predict(point, frequency):
     # Half of the signal passes the load's mirror node, which gives a pole there and a zero at twice it.
     mirror_pole = point["g_mirror"] / (2 * math.pi * point["c_mirror"])
     forward = forward * response(1.0, [mirror_pole], [2 * mirror_pole], frequency)
-    loop = forward * feedback(frequency, point["gm_mirror"], point["ga"], point["ca"], point["gb"], point["cb"],
-                              point["r_one"], point["gq2"], point["cq2"], point["r_two"])
+    loop = forward * feedback(frequency, point["gm_mirror"], point["cdg_mirror"], point["ga"], point["ca"], point["gb"],
+                              point["cb"], point["c_pair"], point["r_one"], point["gq2"], point["cq2"], point["r_two"])
     figures = measure.margins(numpy.asarray(frequency), loop)
     figures.update({"p1_hz": abs(stage["poles_hz"][0]), "p2_hz": abs(stage["poles_hz"][1]), "z_hz": stage["zero_hz"]})
     return figures
@@ -164,8 +178,58 @@ def series(first, second):
     return first * second / (first + second)
 
 
-def small_signal(point, counts):
-    """The two-node and feedback network values from the operating point."""
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE value with its scale letters, as a float; anything else fails."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.lower())
+    if not found:
+        raise ValueError(text)
+    return float(found.group(1)) * SCALES[found.group(2)]
+
+
+def wiring(netlist):
+    """What the capacitors of the simulated netlist's reference core add to the prediction's values.
+
+    A capacitor to the tail joins the coupling of va and vb as the pair's gates do, and a uniform RC
+    line loads each end with a third of its capacitance. A core without capacitors of its own is a
+    schematic, and only the estimated wire on pgate is added.
+    """
+    added, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == CORE
+            continue
+        if keyword == ".ends" or not (inside and keyword.startswith("c")):
+            inside = inside and keyword != ".ends"
+            continue
+        try:
+            first, second, value = words[1], words[2], spice_number(words[3])
+        except (IndexError, ValueError):
+            raise measure.MeasureError(f"unreadable capacitor in the reference core: {line.strip()}") from None
+        ends = {first, second}
+        chains = {found.group(1) for net in ends for found in [re.fullmatch(r"(\w+)_node_\d+", net)] if found}
+        if ends == {"va", "vb"}:
+            shares = [("c_pair", 1.0)]
+        elif TAIL in ends and ends & {"va", "vb"}:
+            shares = [("c_pair", 0.25)]
+        elif len(chains) == 1 and all(re.fullmatch(rf"{next(iter(chains))}_node_\d+", net) for net in ends):
+            shares = []
+        else:
+            shares = [(WIRED_NETS[net], 1.0) for net in ends if net in WIRED_NETS]
+            shares += [(name, 1.0 / 3.0) for chain in chains & WIRED_CHAINS.keys() for name in WIRED_CHAINS[chain]]
+            if {WIRED_NETS.get(net) for net in ends} == {"cl"}:
+                shares = []
+        for name, share in shares:
+            added[name] = added.get(name, 0.0) + share * value
+    return added or {"cl": PGATE_WIRE}
+
+
+def small_signal(point, counts, wires):
+    """The two-node and feedback network values from the operating point, with the wiring's capacitance."""
     value = point.get
     fold = value("sink_gds") + value("pair_plus_gds")
     cascode = value("cascode_gm") + value("cascode_gmb") + value("cascode_gds")
@@ -173,29 +237,32 @@ def small_signal(point, counts):
     gates = ("mirror_a", "mirror_b", "mirror_c", "copy_ref", "copy_ready", "start_sense")
     q1_count, q2_count = counts["q1"], counts["q2"]
     unit = {name: value(f"{name}_cbe") + value(f"{name}_cbep") + series(value(f"{name}_cbcp"), NPN_SUBSTRATE) for name in UNITS}
-    return {
+    values = {
         "gm1": 0.5 * (value("pair_plus_gm") + value("pair_minus_gm")),
         "gm2": value("second_gm"),
         "r1": 1.0 / stage_one,
         "rl": 1.0 / (value("second_gds") + value("sink_out_gds")),
         "c1": value("second_cgg") + abs(value("load_cdd")) + abs(value("cascode_cdd")) + resistor_end(point, "rz"),
-        "cl": sum(value(f"{gate}_cgg") for gate in gates) + abs(value("second_cdd")) + abs(value("sink_out_cdd")) + PGATE_WIRE,
+        "cl": sum(value(f"{gate}_cgg") for gate in gates) + abs(value("second_cdd")) + abs(value("sink_out_cdd")),
         "cc": value("cc"),
         "rz": value("rz_r_dc"),
         "g_mirror": value("load_diode_gm") + value("load_diode_gds") + value("cascode_mirror_gds"),
         "c_mirror": value("load_diode_cgg") + value("load_cgg") + abs(value("load_diode_cdd")) + abs(value("cascode_mirror_cdd")),
         "gm_mirror": 0.5 * (value("mirror_a_gm") + value("mirror_b_gm")),
+        "cdg_mirror": 0.5 * (abs(value("mirror_a_cdg")) + abs(value("mirror_b_cdg"))),
         "ga": q1_count * value("q1_gm") + value("mirror_a_gds"),
-        # The pair's sources and wells sit on the tail, which follows the inputs' common mode, so
-        # each gate loads its node with about half of its capacitance.
-        "ca": 0.5 * value("pair_minus_cgg") + abs(value("mirror_a_cdd")) + q1_count * unit["q1"] + 2.0 / 3.0 * resistor_end(point, "r_two"),
+        "ca": abs(value("mirror_a_cdd")) + q1_count * unit["q1"] + 2.0 / 3.0 * resistor_end(point, "r_two"),
         "gb": value("mirror_b_gds"),
-        "cb": 0.5 * value("pair_plus_cgg") + abs(value("mirror_b_cdd")) + 2.0 / 3.0 * resistor_end(point, "r_two") + resistor_end(point, "r_one"),
+        "cb": abs(value("mirror_b_cdd")) + 2.0 / 3.0 * resistor_end(point, "r_two") + resistor_end(point, "r_one"),
+        "c_pair": 0.25 * (value("pair_plus_cgg") + value("pair_minus_cgg")),
         "r_one": value("r_one_r_dc"),
         "gq2": q2_count * value("q2_gm"),
         "cq2": q2_count * unit["q2"] + resistor_end(point, "r_one"),
         "r_two": value("r_two_r_dc"),
     }
+    for name, capacitance in wires.items():
+        values[name] += capacitance
+    return values
 
 
 def schematic_core(netlist, root=ROOT):
@@ -233,7 +300,7 @@ def decks(header, netlist, schematic, loop_bench):
     control = body[body.index(".control"):body.index(".endc")]
     settle = control[:control.index("set wr_singlescale")]
     echoes = "\n".join(f"let value = {expression}\necho \"hand_{name} = $&value\"" for name, expression in probes())
-    point = f"* handcalc operating point\n.include {header}\n.include {schematic}\n{circuit}{settle}op\n{echoes}\n.endc\n.end\n"
+    point = f"* handcalc operating point\n.include {header}\n.include {schematic}\n{circuit}{settle}{echoes}\n.endc\n.end\n"
     loop = f"* handcalc loop gain\n.include {header}\n.include {netlist}\n{circuit}{control}.endc\n.end\n"
     return point, loop
 
@@ -263,7 +330,7 @@ def main():
         frequency = numpy.real(voltage["frequency"])
         names = ("i(vprobe)", "v(ampout)")
         simulated = measure.margins(frequency, measure.tian([voltage[n] for n in names], [current[n] for n in names]))
-        hand = predict(small_signal(point, schematic_counts()), frequency)
+        hand = predict(small_signal(point, schematic_counts(), wiring(text)), frequency)
         figures = compare(hand, simulated)
     except (OSError, measure.MeasureError) as error:
         print(f"handcalc: {error}", file=sys.stderr)

@@ -20,13 +20,20 @@ iprobe 0 ampout dc 0 ac 0
 vsupply source 0 dc {vdd} ac 0
 rsource source vdd 10
 
+* The bias and the core also balance at zero current, and the nodesets start the solve from the running state.
+.nodeset v(pgate)={vdd-1.25} v(ampout)={vdd-1.25} v(vref)=0.6
+.nodeset v(xreference.va)=0.55 v(xreference.vb)=0.55 v(xreference.nbias)=0.85
+* Every node gets 1 Pohm to ground, which moves the phase margin by under 0.01 deg. Without it the
+* solve of some sizings of the compensation met a singular matrix in the rppd models and gave up.
+.option rshunt=1e15
+
 .control
-* A plain DC solve of this circuit fails at every corner. With 1 Tohm on every node it fails at
-* ss_cold, and the shunt loads stage 1 and takes about 7 deg off the phase margin (Failures, No DC
-* operating point). The operating point is therefore taken from a 2 ms transient from 0 V. After
-* 400 us nbias still stood 9 mV above its settled level and the margin read 2 deg low at tt. At tt
-* the 2 ms transient agrees with the shunted DC solve to within 0.1 mV on every node of the reference.
-optran 0 0 0 0.5u 2m 0
+* The operating point is a plain DC solve, with the transient fallback switched off so that a failed
+* solve stops the run. An AC run on ngspice's transient operating point gave the npn units the wrong
+* small-signal conductance and read the phase margin about 9 deg high, although every node agreed
+* with the DC solution (Failures, Phase margin read at the transient operating point).
+optran 1 1 1 0 0 0
+op
 set wr_singlescale
 set wr_vecnames
 alter @vprobe[acmag] = 1

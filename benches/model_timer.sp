@@ -24,9 +24,9 @@ rsource source vdd 10
 
 .control
 save v(vdd) v(iref) v(rst_n) v(xtimer.qual) @n.xtimer.xctclamp.nsg13_hv_pmos[ids]
-* Steps of at most 1 us, because with 2 us the qualifier's flip near 2.5 V stopped the run on a
-* time step too small at ss_cold with the planted divider fault.
-tran 2u $&stop 0 1u
+* Steps of at most 0.5 us. With 2 us the qualifier's flip near 2.5 V stopped the run on a time step
+* too small at ss_cold with the planted divider fault, and with 1 us the design's own run at ss_cold.
+tran 2u $&stop 0 0.5u
 * Once C_T rests on its clamp, the clamp carries the whole of the copy's current.
 let clamp = @n.xtimer.xctclamp.nsg13_hv_pmos[ids]
 let qualifier = v(xtimer.qual)

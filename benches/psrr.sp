@@ -14,10 +14,14 @@ cwire_vref vref 0 40f
 vsupply source 0 dc {vdd} ac 1
 rsource source vdd 10
 
+.nodeset v(pgate)={vdd-1.25} v(vref)=0.6
+.nodeset v(xreference.va)=0.55 v(xreference.vb)=0.55 v(xreference.nbias)=0.85
+.option rshunt=1e15
+
 .control
-* The operating point comes from a settled 2 ms transient, as in the loop bench (Failures, No DC
-* operating point).
-optran 0 0 0 0.5u 2m 0
+* The operating point is a DC solve from nodesets, as in the loop bench.
+optran 1 1 1 0 0 0
+op
 set wr_singlescale
 set wr_vecnames
 ac dec 40 10 10meg

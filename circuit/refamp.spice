@@ -45,8 +45,8 @@ xsecond out stage1 vdd vdd sg13_hv_pmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68
 xsink_out out nbias vss vss sg13_hv_nmos w=6.1u l=200u ng=1 as=2.074p ad=2.074p ps=12.88u pd=12.88u $ 120 nA, slews pgate and its 5 pF fast enough for start-up and for a falling rail
 
 * compensation
-* Rz is drawn over an nwell tied to vdd, and its bulk pin is vdd. Its 1.2 pF to the substrate would otherwise hold node stage1 to ground on a fast rail step, and the reference would move with the step.
-xzero stage1 compensation vdd rppd w=1u l=6600u b=0 $ 1.7 Mohm, 1.5 times (1 + CL/Cc)/gm2 for CL of 4.9 pF, so the zero also offsets the load mirror pole
-xmiller compensation out cap_cmim w=36.5u l=36.5u $ 2.0 pF
+* Rz is drawn over an nwell tied to vdd, and its bulk pin is vdd. Its 1.4 pF to the substrate would otherwise hold node stage1 to ground on a fast rail step, and the reference would move with the step.
+xzero stage1 compensation vdd rppd w=1u l=7446u b=0 $ 1.9 Mohm, zero near 40 kHz to offset the load mirror pole; a larger Rz slowed the assertion on a fast fall
+xmiller compensation out cap_cmim w=40.8u l=40.8u $ 2.5 pF, crossover near 8 kHz, below the mirror and diode node poles
 
 .ends refamp

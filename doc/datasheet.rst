@@ -3,7 +3,7 @@ chrono-warden datasheet
 
 chrono-warden is a brown-out and power-on reset macro on IHP SG13G2 for the always-on 3.3 V rail of an optical-link transceiver. It holds the active-low reset ``rst_n`` low through power-up from 1.2 V, releases it 80 to 320 us after the rail rises through its threshold, and asserts it again within 10 us when the rail falls through 2.90 V. It draws about 1.2 uA from the rail it watches.
 
-A sub-1 V current-mode bandgap on 64 and 512 npn13G2 units makes a 0.60 V reference. Its two-stage amplifier is compensated by a Miller capacitor of 2 pF in series with a nulling resistor of 1.7 MΩ. The resistor moves the amplifier's right-half-plane zero into the left half-plane, which keeps the reference from ringing when the supply steps. An rhigh divider scales the rail onto the reference, and a continuous-time comparator decides whether the rail is good. A current-starved timer charges a MIM capacitor from a copy of the bandgap current while the comparator, a coarse rail qualifier and the bandgap's ready flag all say so, and releases ``rst_n`` when the capacitor reaches the reference. While reset is asserted the divider switches to its rising ratio, which gives about 56 mV of static hysteresis at the rail. Every device runs from the monitored rail, and there is no standard-cell logic.
+A sub-1 V current-mode bandgap on 64 and 512 npn13G2 units makes a 0.60 V reference. Its two-stage amplifier is compensated by a Miller capacitor of 2.5 pF in series with a nulling resistor of 1.9 MΩ. The resistor moves the amplifier's right-half-plane zero into the left half-plane, which keeps the reference from ringing when the supply steps. An rhigh divider scales the rail onto the reference, and a continuous-time comparator decides whether the rail is good. A current-starved timer charges a MIM capacitor from a copy of the bandgap current while the comparator, a coarse rail qualifier and the bandgap's ready flag all say so, and releases ``rst_n`` when the capacitor reaches the reference. While reset is asserted the divider switches to its rising ratio, which gives about 56 mV of static hysteresis at the rail. Every device runs from the monitored rail, and there is no standard-cell logic.
 
 The reference core (bandgap, amplifier, Miller capacitor and nulling resistor) is drawn and extracted. Unless a figure says otherwise, it comes from the sign-off run ``signoff run signoff/chrono_warden.toml``, in which the reference core is its extracted layout and the other blocks are schematics with junction areas and estimated wire loads.
 
@@ -69,7 +69,7 @@ On power-up the timer's discharge holds the timing capacitor C_T empty and ``rst
 
 When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 5 to 8 us sets the assertion time. A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
 
-A loss of the rail stops the bias that the timer's guards depend on. The timer keeps a memory of the rail, and when the rail returns quickly from below about half its value it holds C_T empty and ``rst_n`` low, and starts the qualifier and the ready flag from not good, until the bias has restarted. On slower returns, on which the bias restarts early, the discharge latch holds C_T empty until its own empty sense, biased and running, reads it empty. The release after a loss of the rail therefore also takes the full delay after the rising crossing. After the rail has been lost to 0 V or 0.5 V for 20 us it comes 178 to 270 us after the crossing on a 10 us return, 206 to 333 us on a 100 us return, where ss_cold starts as late as after a 100 us power-up, and 150 to 281 us on a 200 us return (Known limits).
+A loss of the rail stops the bias that the timer's guards depend on. The timer keeps a memory of the rail, and when the rail returns quickly from below about half its value it holds C_T empty and ``rst_n`` low, and starts the qualifier and the ready flag from not good, until the bias has restarted. On slower returns, on which the bias restarts early, the discharge latch holds C_T empty until its own empty sense, biased and running, reads it empty. The release after a loss of the rail therefore also takes the full delay after the rising crossing. After the rail has been lost to 0 V or 0.5 V for 20 us it comes 177 to 288 us after the crossing on a 10 us return, 207 to 353 us on a 100 us return, where ss_cold starts as late as after a 100 us power-up, and 152 to 290 us on a 200 us return (Known limits).
 
 Electrical characteristics
 --------------------------
@@ -77,6 +77,8 @@ Electrical characteristics
 The table gives the least, nominal and greatest value of each figure over the three corners and, for the threshold rows, the ten fixed seeds at each corner. The typical column is the tt corner without mismatch, and it is empty where the sign-off runs a figure only with mismatch. The limits are the specification's, or the project's own where the specification gives none.
 
 .. include:: characteristics.rst
+
+The rising threshold is met on the thirty seeds with little to spare. At ss_cold the ten samples lie between 2.941 and 2.989 V, with a mean of 2.960 V and a sigma of 14.6 mV, 2.7 sigma below the 3.0 V bottom of the operating range. The same seeds on the drawing of the core before its compensation was resized gave 3.003 V, so the margin rests on the draw, and a small fraction of parts at ss_cold may not release on a rail held at exactly 3.0 V. The falling threshold of every seed lies within the stretch window of ±50 mV, the lowest at 2.851 V.
 
 Further figures of the reference loop from the same run, which have no limit:
 
@@ -89,16 +91,16 @@ Further figures of the reference loop from the same run, which have no limit:
      - ff_hot
    * - Unity-gain frequency of the reference loop
      - 8.2 kHz
-     - 7.1 kHz
-     - 10.3 kHz
+     - 7.0 kHz
+     - 9.5 kHz
    * - Gain margin of the reference loop
-     - 21.4 dB
-     - 22.5 dB
-     - 19.6 dB
+     - 19.9 dB
+     - 20.8 dB
+     - 18.7 dB
    * - Supply ripple at ``pgate``, (vdd − pgate)/vdd at 1 MHz
-     - −33.3 dB
-     - −33.1 dB
-     - −33.7 dB
+     - −33.0 dB
+     - −32.8 dB
+     - −33.4 dB
 
 Curves
 ------
@@ -109,7 +111,7 @@ Power-up
    .. image:: figures/powerup.png
 
 Release against the power-up ramp
-   The release delay after the rising crossing against the duration of the power-up from 0 V to the corner's rail, from the ``pwrup_fast``, ``pwrup_30us``, ``pwrup_100us``, ``pwrup_300us``, ``pwrup_mid`` and ``pwrup_slow`` benches of the sign-off run. The release holds its 80 to 320 us after ramps of 10 us and of 1 ms and slower at every corner. After ramps of 30 to 300 us at ss_cold the reference starts late and the release comes 371 to 471 us after the crossing, outside the window, and after the 300 us ramp at ff_hot it comes at 313.6 us (Known limits).
+   The release delay after the rising crossing against the duration of the power-up from 0 V to the corner's rail, from the ``pwrup_fast``, ``pwrup_30us``, ``pwrup_100us``, ``pwrup_300us``, ``pwrup_mid`` and ``pwrup_slow`` benches of the sign-off run. The release holds its 80 to 320 us after ramps of 10 us and of 1 ms and slower at every corner. After ramps of 30 to 300 us at ss_cold the reference starts late and the release comes 387 to 490 us after the crossing, outside the window (Known limits).
 
    .. image:: figures/release_ramp.png
 
@@ -119,17 +121,17 @@ Trip point against the ramp
    .. image:: figures/trip_ramp.png
 
 Reference loop with and without Rz
-   Loop gain and phase at each corner on the schematic, with Rz as designed and with Rz shorted (``make loop_bare``, ``runs/loop_bare.txt``), and the drawn core's loop at tt from the sign-off run. Rz buys 11.3 to 11.6 degrees of phase margin, and without it the margin at ff_hot is 54.1 degrees on the schematic, under the 55 degree limit.
+   Loop gain and phase at tt on the schematic, with Rz as designed and with Rz shorted (``make loop_bare``, ``runs/loop_bare.txt``), and the drawn core's loop at tt from the sign-off run. At ss_cold and ff_hot ngspice's DC solve of the schematic's loop circuit fails, so those curves are not drawn. At tt Rz buys 15.8 degrees of phase margin on the schematic, and without it the margin is 55.5 degrees. The drawn core's margin is 66.3 / 70.7 / 60.9 degrees at tt / ss_cold / ff_hot.
 
    .. image:: figures/loop.png
 
 Supply rejection
-   ``vref``/vdd from 10 Hz to 10 MHz with the reference loop closed at its operating point, at each corner, from the ``psrr`` bench of the sign-off run, with the two limits in the loop's band. At 1 kHz it is -46.9, -49.0 and -47.2 dB at tt, ss_cold and ff_hot and at 10 kHz -18.9 to -20.9 dB, against -50 and -28 dB, and it peaks near -17 dB just above the loop's crossover. Above the crossover ``vref``/vdd is set by what couples into ``vref`` against its 0.2 pF filter and rises towards -14 dB at 10 MHz (Known limits).
+   ``vref``/vdd from 10 Hz to 10 MHz with the reference loop closed at its operating point, at each corner, from the ``psrr`` bench of the sign-off run, with the two limits in the loop's band. At 1 kHz it is -49.7, -48.5 and -46.6 dB at tt, ss_cold and ff_hot and at 10 kHz -20.1 to -20.2 dB, against -50 and -28 dB, and it peaks near -18 dB at about 20 kHz, just above the loop's crossover. Above the crossover ``vref``/vdd is set by what couples into ``vref`` against its 0.2 pF filter and rises towards -14 dB at 10 MHz (Known limits).
 
    .. image:: figures/psrr.png
 
 The 200 mV supply step
-   The rail steps from 3.3 V to 3.1 V and back with 10 ns edges. ``rst_n`` does not move, and ``vref`` moves by 25 mV on the drawn core (Known limits).
+   The rail steps from 3.3 V to 3.1 V and back with 10 ns edges. ``rst_n`` does not move, and ``vref`` moves by 24 mV on the drawn core (Known limits).
 
    .. image:: figures/step.png
 
@@ -231,7 +233,7 @@ To use the model, compile it with ``openvaf model/chrono_warden.va``, load the r
 Layout
 ------
 
-The reference core is 465.5 × 327.1 um, 0.152 mm², and ``signoff run signoff/refcore.toml`` finds it clean in the kit's DRC deck and matched by LVS. The blocks outside it are schematics, so the macro's area is not known yet.
+The reference core is 465.5 × 332.1 um, 0.155 mm², and ``signoff run signoff/refcore.toml`` finds it clean in the kit's DRC deck and matched by LVS. The blocks outside it are schematics, so the macro's area is not known yet.
 
 .. image:: figures/refcore_layout.png
 
@@ -240,15 +242,13 @@ Known limits
 
 These are open and stand in ``signoff/pending`` with their reasons.
 
-- The 200 mV step moves ``vref`` by 25.2 to 25.5 mV on the drawn core, against 10 mV of the project's own limit and 8.7 to 9.0 mV on the schematic. The extraction couples the amplifier's inputs unequally to the rail. No reset fires, since ``rst_n`` stays at 0.97 of the rail or more.
-- The highest rising threshold of the thirty fixed seeds is 3.003 V at ss_cold on the drawn core, 3 mV over the bottom of the operating range, so such a part would not release on a rail held at exactly 3.0 V.
-- The falling threshold misses the stretch window of ±50 mV on one of the thirty seeds.
+- The 200 mV step moves ``vref`` by 23.9 to 24.5 mV on the drawn core, against 10 mV of the project's own limit and 8.7 to 8.9 mV on the schematic. The extraction couples the amplifier's inputs unequally to the rail. No reset fires, since ``rst_n`` stays at 0.97 of the rail or more.
 - When the rail is lost to 0 V and returns with 1 us edges, ``rst_n`` stands at 0.47 of the rail at ss_cold for about 50 ns as the rail passes 1.2 V on its way back. The rail falls faster than reset asserts, so ``rst_n`` keeps about 0.3 V on its load through the loss, and the output's pull-up conducts before its pull-down on a 3 V/us rise. The release that follows takes the full delay.
 - The rail reaches 3.6 V at ff_hot, above the kit's 3.3 V rating of the sg13_hv gate (Device voltages).
 - ``rail_ok`` can be high during power-up while ``rst_n`` is held low, for example from 9 to 57 us into a 10 us power-up at tt, because it follows the comparator before the reference has settled. Use ``rst_n`` as the power-good signal.
 - A DC operating point of the whole macro does not converge at every corner, so a chip-level simulation with the transistors should start from a power-up transient. The model has no such limit.
-- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 371 to 471 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail. When the rail returns in 100 us from a loss to 0 V at ss_cold the release comes 333 us after the crossing, as it did before the timer kept a memory of the rail, because the reference settles late on that return and rings back below its final value.
-- On every power-up ramp but the 10 ms one, ``vref`` overshoots its final value by 6 to 92 % and comes back 1.2 to 49 mV below it, against 10 % and 1 mV, most at ff_hot. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
-- ``vref``/vdd in the loop's band is -46.9 to -49.0 dB at 1 kHz and -18.9 to -20.9 dB at 10 kHz on the drawn core, against -50 and -28 dB.
+- After power-up ramps of 30 to 300 us at ss_cold the reference starts late and ``rst_n`` rises 387 to 490 us after the rail crosses its rising threshold, outside the 80 to 320 us of the release delay, because the amplifier's sink bias and tail lag the rail. When the rail returns in 100 us from a loss to 0 V at ss_cold the release comes 353 us after the crossing, because the reference settles late on that return as after those ramps.
+- ``vref`` overshoots its final value by up to 52 % on power-up and comes back up to 16.6 mV below it, against 10 % and 1 mV, most at ff_hot. The 10 ms ramp meets both at every corner, and at tt the overshoot is met on the 30 us to 1 ms ramps. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
+- ``vref``/vdd in the loop's band is -46.6 to -49.7 dB at 1 kHz and -20.1 to -20.2 dB at 10 kHz on the drawn core, against -50 and -28 dB.
 - Runs of the drawn core outside the sign-off's benches found two more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner. Neither case is a bench of the sign-off yet.
 - At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).

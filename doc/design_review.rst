@@ -315,6 +315,11 @@ The drawn core was run again after it met every row of the specification at the 
      - serious
      - Not met. Every fix tried that started the core in time either broke the DC operating point, slowed the 10 us ramp at ss_cold or overshot (Design failures, Start-up on every power-up ramp).
      - ``hold_30us``, ``release_30us``, ``hold_100us``, ``release_100us``, ``hold_300us`` and ``release_300us`` beside the 10 us, 1 ms and 10 ms benches, at every corner, and the release against the ramp in the datasheet. The release rows that are missed are listed in ``signoff/pending``.
+   * - D9
+     - The loop bench read the phase margin 9 deg high at ngspice's transient operating point. At a DC operating point ff_hot had 50.8 deg.
+     - serious
+     - DC operating point, Cc 2.5 pF, Rz 1.9 MΩ.
+     - ``phase_margin``, ``hand_pm``.
 
 Review of the rail memory
 -------------------------

@@ -39,6 +39,13 @@ Tail pumped by the bias start-up
 Boost follower left on at the operating point
    The boost node has no DC level of its own, and a DC operating point left the follower on, ``nbias`` at 1.8 V and the amplifier at ten times its current. A bleed device copied from the sink diode now empties the node once ``nbias`` is up.
 
+Phase margin read at the transient operating point
+   The loop bench took its AC operating point from ngspice's transient operating point and read 65.9 / 70.2 / 59.7 deg on the drawn core. The nodes agreed with a DC solution to within 0.1 mV, but the AC run that follows the transient gave the npn units the wrong small-signal conductance. The 512-unit diode behind R1 read 9.1 uS at tt, against the 2.6 uS of its current over the thermal voltage, so the diode nodes had the wrong impedances. A small deck of four units behind a resistor shows the same, and a DC solve after the transient, with the fallback switched off, reads right. The bench now takes a plain DC solve from nodesets on the core's main nodes, which gave 56.6 / 61.5 / 50.8 deg (``runs/attempts/loop_plain_operating_point.txt``).
+
+   The compensation had been sized against the high reading. At ff_hot the crossover lay at 11.2 kHz, and the load mirror's pole near 20 kHz, the mirrors' gate-drain transcapacitance and the drawn wiring on ``va``, ``vb`` and ``pgate`` took most of the phase there. Cc went from 2.0 to 2.5 pF, which lowers the crossover to 9.5 kHz at ff_hot, and Rz from 1.7 to 1.9 MΩ, which brings the zero at ff_hot from about 73 to 51 kHz by the hand figures. The drawn core now has 66.3 / 70.7 / 60.9 deg. Rz of 2.2 MΩ gave 63.1 deg at ff_hot, but after the 1 V/us fall there ``vref`` came back from its dip and then sank about 7 mV below its level at 2.7 V for some 10 us, level with the tap, and the assertion took 14.4 us against 10 us. A larger Cc slowed the release after a fast power-up at ss_cold (``runs/attempts/compensation.txt``). With the kept sizes the loop rings less on power-up. Every return below the final value fell, and every overshoot but three, which rose after the 30 us and 1 ms ramps at ss_cold (10.5 to 12.1 % and 13.3 to 14.1 %) and after the 100 us ramp at tt (6.1 to 8.1 %, within its 10 %). The release after 30 to 300 us ramps at ss_cold came about 4 % later, the supply rejection at 1 kHz moved by up to 0.2 dB and that at 10 kHz improved by about 1 dB.
+
+   The hand prediction had agreed with the high reading, and against the DC reading it was 11.6 deg high at tt. It left out the mirrors' gate-drain transcapacitance, a right-half-plane zero near 180 kHz at tt. It loaded ``va`` and ``vb`` with half of each input gate to ground, where the gates and wells on the tail tie the two nodes together, and it left out the drawn wiring. It now models all three and reads the wiring from the simulated netlist.
+
 Divider, comparator and timer
 -----------------------------
 
@@ -105,7 +112,7 @@ Falling threshold pushed out of the window
    Rs of one unit instead of three quarters lowered the falling threshold by about 14 mV, and with the first reference core's spread one of the thirty fixed-seed samples fell to 2.796 V at ff_hot. With the revised reference core the sigma fell to about 20 mV, and 161 units in the top leg put the lowest falling threshold at 2.845 V (ff_hot) and the highest rising one at 2.998 V (ss_cold). With 160 units the rising threshold at ff_hot fell below the 2.93 V at which ``hold_between`` stops the rail, and that part released there.
 
 No DC operating point
-   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner. Its source stepping stops at a rail of about 1.14 V. The bias with the revised reference core alone converges, with the bandgap running, and so does the same circuit with the divider, but adding the comparator stops the source stepping at the same 1.14 V. The ``op`` bench therefore solves the bias, the reference core and the divider, with copies of the comparator's and the timer's bias diodes, and it finds both cores running at every corner. The loop bench's circuit needs the 1 Tohm shunt on every node to converge at DC, and still fails at ss_cold. Where it converged, its phase margin was about 7 degrees below the transient operating point's, because the shunt loads stage 1, whose resistance to ground is of the same order. The loop bench takes its operating point from a 2 ms transient without the shunt instead. After the 400 us transient it used before, ``nbias`` still stood 9 mV above its settled level, and the phase margin read 2 degrees low at tt and within half a degree of the settled figure at the other two corners.
+   With the transient fallback switched off and the revised blocks in place, the DC solve of the whole macro fails at every corner. Its source stepping stops at a rail of about 1.14 V. The bias with the revised reference core alone converges, with the bandgap running, and so does the same circuit with the divider, but adding the comparator stops the source stepping at the same 1.14 V. The ``op`` bench therefore solves the bias, the reference core and the divider, with copies of the comparator's and the timer's bias diodes, and it finds both cores running at every corner. The loop bench's circuit needed the 1 Tohm shunt on every node to converge at DC and still failed at ss_cold, so the loop bench took its operating point from a 2 ms transient instead. Where the shunted solve converged, its phase margin was about 7 degrees below the transient operating point's. That difference was put down to the shunt's load on stage 1, but the transient operating point read high, and 1 Tohm moves the margin by only 0.24 degrees (Phase margin read at the transient operating point).
 
 C_T at the rail coupling pgate
    With the revised core the 200 mV step still moved ``vref`` by 13.5 mV at ff_hot, and the largest excursion came about 3 us after each edge rather than at it. Released, C_T charges to the rail and puts the copy ``xmiref`` in its linear region, where half of its gate capacitance ties ``pgate`` to C_T, so ``pgate`` followed the rail's edge by only 96 %. Driving the two timer copies from an ideal copy of ``pgate`` in a trial brought the step to about 7 mV, and driving ``xmiref`` alone that way gave the same, so ``irdy`` adds little. A follower clamp now stops C_T below the rail (Architecture, Changes found while building the second revision), which gave 8.7 mV at ff_hot. The C_T comparator's wells on its tail gave 5.6 mV, but emptying C_T then moved its tail by 0.6 V and ``vref`` by about 11 mV just as reset asserted, so they stay on vdd.
@@ -154,7 +161,7 @@ Reference overshoot and ringing (open)
    ``vref`` overshoots its final value on most power-up benches, and at ff_hot it comes back several millivolts below it, against 10 % and 1 mV. As the core approaches its operating point the amplifier slews ``pgate`` at the full rate of its output sink while ``vb`` lags ``va``, so its input reverses only after ``pgate`` has passed its operating point by tens of millivolts, and the loop then rings at about 12 kHz. 1 mV of ``pgate`` is about 1.8 mV at ``vref``, so a return of 1 mV needs an approach with almost no ringing. The approach was cleanest when the amplifier ran below its final bias and worst when the boost ran it above. Once ``nbias`` nears its final level it still creeps up by tens of millivolts, and ``vref`` follows it by about 0.1 mV per millivolt, which alone can use the whole 1 mV.
 
 Supply rejection at ff_hot (open)
-   At ff_hot ``vref``/vdd is -47.7 dB from 10 Hz up to 1 kHz on the schematic, against -50 dB for ``psrr_1k``, and the loss is static. A DC solve from the settled transient puts the amplifier's input error at 0.174 mV at 3.6 V and 0.134 mV at 3.5 V, and the core raises that change about elevenfold at ``vref``. At that corner the load mirror's output device and the folding sinks both stand near the edge of saturation, which costs the first stage its gain. A load mirror twice as wide and a longer foot diode together reached -50.2 dB but took 3 deg of phase margin at ff_hot, where the drawn core had none to spare (``runs/attempts/supply_path.txt``).
+   At ff_hot ``vref``/vdd at 1 kHz is -48.4 dB on the schematic, against -50 dB for ``psrr_1k`` (-47.7 dB from 10 Hz up to 1 kHz as read at ngspice's transient operating point before the compensation was resized), and the loss is static. A DC solve from the settled transient puts the amplifier's input error at 0.174 mV at 3.6 V and 0.134 mV at 3.5 V, and the core raises that change about elevenfold at ``vref``. At that corner the load mirror's output device and the folding sinks both stand near the edge of saturation, which costs the first stage its gain. A load mirror twice as wide and a longer foot diode together reached -50.2 dB but took 3 deg of phase margin at ff_hot, as read at ngspice's transient operating point (``runs/attempts/supply_path.txt``).
 
 Loss of the rail
 ----------------
@@ -191,7 +198,7 @@ vref lifted by the approach to a dip
    The first dip bench moved the rail down at 7 mV/us to 2.93 V before each train of dips. ``vref`` then rose 9 mV above its settled value as the reference loop recovered, and reset asserted at 2.928 V before any dip. The bench now approaches at 2 mV/us to 2.95 V and holds 50 us before the ramp that finds the threshold.
 
 Rz's worth understated
-   The architecture gave the loop without Rz from a copy with Rz removed, which also removed its body's capacitance on stage 1, and said that a bare Miller capacitor would still meet the phase margin by 2.5 degrees at ff_hot. With Rz shorted in place the margin at ff_hot is 54.1 degrees on the schematic, so Rz buys 11.3 to 11.6 degrees and the bare capacitor would miss the 55 degree limit (``runs/loop_bare.txt``).
+   The architecture gave the loop without Rz from a copy with Rz removed, which also removed its body's capacitance on stage 1, and said that a bare Miller capacitor would still meet the phase margin by 2.5 degrees at ff_hot. With Rz shorted in place the margin at ff_hot was 54.1 degrees on the schematic, as read at ngspice's transient operating point, so the bare capacitor would miss the 55 degree limit. At the DC operating point and with the present compensation the schematic has 55.5 degrees at tt without Rz against 71.3 degrees with it, and its DC solve fails at the other two corners (``runs/loop_bare.txt``).
 
 Simulation
 ----------
@@ -199,5 +206,8 @@ Simulation
 Timestep too small at the timer's logic
    Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which names only the first device that failed its convergence test as the solution wandered, not the cause. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so the logic nodes now carry an estimated 20 fF (5 fF inside the NAND stack) and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
 
+Solver stops with the resized compensation
+   The first sign-off run with Cc of 2.5 pF and Rz of 1.9 MΩ stopped ngspice at three places that had run through before. The ``op`` bench's DC solve stalled in source stepping at a rail of 1.16 V at ss_cold with Rz's units 43.59 um long, and ran with units of 42.5, 43.2, 43.8 and 44.0 um, so they are drawn 43.8 um long. The ``dip`` bench stopped on a time step too small at the 10 ns fall of its seventh dip at ff_hot, with steps of at most 0.2, 0.25 or 0.3 us, with KLU and with trapezoidal integration, and ran through with 1 Pohm on every node, which it now carries. The ``model`` bench's timer run stopped at ss_cold with steps of at most 1 us and runs with 0.5 us.
+
 Loop operating point at zero current
-   The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench then took its operating point from a 400 us transient from 0 V (ngspice's ``optran``), now from a 2 ms one (No DC operating point, above). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.
+   The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench then took its operating point from a 400 us and later a 2 ms transient from 0 V (ngspice's ``optran``), and now from a DC solve started at nodesets on the running core (Phase margin read at the transient operating point). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.

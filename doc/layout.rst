@@ -8,7 +8,7 @@ The reference core ``refcore`` is drawn by ``layout/refcore.py`` from the kit's 
 Floor plan
 ----------
 
-The core is 465.5 um wide and 327.1 um high. The row of bandgap resistors beside the npn array sets the width, and the long nmos devices, whose channels of 400 um lie along x, come close to it. Every block brings its nets out on Metal2 buses at its edge. One routing channel, 21.6 um high between the npn array and the pmos devices, holds a Metal3 trunk for each of the 25 nets, and Metal4 drops join every bus to its trunk, crossing the blocks between. Every port is labelled on its trunk.
+The core is 465.5 um wide and 332.1 um high. The row of bandgap resistors beside the npn array sets the width, and the long nmos devices, whose channels of 400 um lie along x, come close to it. Every block brings its nets out on Metal2 buses at its edge. One routing channel, 21.6 um high between the npn array and the pmos devices, holds a Metal3 trunk for each of the 25 nets, and Metal4 drops join every bus to its trunk, crossing the blocks between. Every port is labelled on its trunk.
 
 .. list-table::
    :header-rows: 1
@@ -68,12 +68,12 @@ The four bandgap resistors are rppd units of 0.5 × 96.61 um at a pitch of 0.7 u
      - 8981 um
    * - Rz, 1 um wide
      - 170
-     - 6599.40 um
-     - 6600 um
+     - 7446.00 um
+     - 7446 um
 
 The drain buses of the pmos stack run from ``ib``, ``start``, the load mirror and stage 1 through the bias nets to ``iref``, ``va``, ``vb`` and ``vref``, so that the amplifier's two inputs lie side by side between quiet nets. The mirror devices ``xma``, ``xmb`` and ``xmc`` are each split into two units 1.5 um wide and stacked as A B C, the two copies, then C B A, all centred on one x, so every branch and both copies share the stack's centroid. The load mirror is stacked A B B A in units 1.25 um wide, and the folding sinks are stacked A B B A in units 2.65 um wide. The input pair is split into eight units 10 um wide for each device, in four columns stacked A B B A, B A A B, B A A B and A B B A, which is a common centroid in both directions.
 
-Rz is a serpentine of 170 units over an n-well tied to vdd by its own ntap1 band, as its body pin in the schematic is vdd. Cc (36.5 × 36.5 um) stands in the top row beside the short nmos of the amplifier. Each cap_cmim has its top plate, the first pin in the schematic, on TopMetal1 led out to one side, and its bottom plate on Metal5.
+Rz is a serpentine of 170 units over an n-well tied to vdd by its own ntap1 band, as its body pin in the schematic is vdd. Cc (40.8 × 40.8 um) stands in the top row beside the short nmos of the amplifier. Each cap_cmim has its top plate, the first pin in the schematic, on TopMetal1 led out to one side, and its bottom plate on Metal5.
 
 Rules
 -----
@@ -104,9 +104,9 @@ From ``signoff run signoff/refcore.toml``, the core alone with ``ampout`` joined
    * - Figure
      - Value
    * - Area (``refcore.area_um2``)
-     - 152,270 um²
+     - 154,588 um²
    * - Wiring capacitance (``refcore.wiring_fF``)
-     - 11,411 fF
+     - 11,539 fF
    * - ``vref`` at tt, ss_cold and ff_hot (``core_vref``, 0.570 to 0.630 V)
      - 0.5947 to 0.6008 V
    * - LU.b and wide-line spacing (``make rules``)

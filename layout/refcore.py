@@ -32,14 +32,14 @@ RESISTOR_ENDS = {"r1": ("vb", "q2"), "r2a": ("va", "vss"), "r2b": ("vb", "vss"),
 
 # nulling resistor
 RZ_WIDTH = 1.0
-RZ_LENGTH = 6600
+RZ_LENGTH = 7446
 RZ_UNITS = 170
-RZ_UNIT = 38.82
+RZ_UNIT = 43.8
 RZ_PITCH = 1.3
 
 # capacitors: side, top plate, bottom plate
 CAPACITORS = {
-    "miller": (36.5, "compensation", "ampout"),
+    "miller": (40.8, "compensation", "ampout"),
     "boost_kick": (17.3, "vdd", "boost_gate"),
     "filter": (11.5, "vref", "vss"),
     "kick": (10.0, "vdd", "kick"),
@@ -390,6 +390,12 @@ def draw_resistors(c, x0, y0):
     return {"box": box, "pins": pins}
 
 
+def rz_drops(x0, nets):
+    """The nets and x of the nulling resistor's drops, as draw_rz places them."""
+    first, last = x0 + 1.5, x0 + 1.5 + (RZ_UNITS - 1) * RZ_PITCH
+    return [(nets[0], first + 0.5), (nets[1], last + 0.5), ("vdd", last + 1.65)]
+
+
 def draw_rz(c, x0, y0, nets):
     """The nulling resistor as a serpentine of adjacent units over an n-well tied to vdd, led out at the bottom."""
     unit = RZ_UNIT
@@ -513,6 +519,11 @@ def build():
     x = blocks["small_nmos"]["box"][2] + 2
     blocks["small_pmos"] = draw_stack(c, "p", small_pmos_strips(x + 1), x + 1, row4, "bottom")
     x = blocks["small_pmos"]["box"][2] + 2
+    # Slide the nulling resistor until its drops clear those of the blocks below it.
+    taken = [(p[0], p[1]) for b in blocks.values() for p in b["pins"]]
+    while any(abs(px - pin_x) < 0.6 and net != pin_net for net, px in taken
+              for pin_net, pin_x in rz_drops(x, ("stage1", "compensation"))):
+        x = round(x + 0.1, 3)
     blocks["rz"] = draw_rz(c, x, row4, ("stage1", "compensation"))
     pins = [pin for block in blocks.values() for pin in block["pins"]]
     trunks = route(c, pins, channel, NETS)

@@ -64,9 +64,31 @@ def test_response_against_node_equations():
 
 def test_feedback_is_positive_when_node_b_is_higher():
     frequency = numpy.array([1.0])
-    beta = handcalc.feedback(frequency, 0.5e-6, 3e-6, 1e-12, 0.0, 1e-12, 0.7e6, 3e-6, 1e-12, 9e6)
+    beta = handcalc.feedback(frequency, 0.5e-6, 0.0, 3e-6, 1e-12, 0.0, 1e-12, 0.0, 0.7e6, 3e-6, 1e-12, 9e6)
     assert beta.real[0] > 0
     assert abs(beta[0]) == pytest.approx(0.5e-6 * (1 / (1 / 9e6 + 1 / (0.7e6 + 1 / 3e-6)) - 1 / (3e-6 + 1 / 9e6)), rel=1e-6)
+
+
+def test_mirror_transcapacitance_is_a_right_half_plane_zero():
+    # With no capacitance on the nodes, the zero at gm/cdg lags the feedback by 45 degrees at its frequency.
+    gm, cdg = 0.4e-6, 0.4e-12
+    zero = gm / (2 * math.pi * cdg)
+    values = dict(ga=3e-6, ca=0.0, gb=0.0, cb=0.0, c_pair=0.0, r1=0.7e6, gq2=3e-6, cq2=0.0, r2=9e6)
+    beta = handcalc.feedback(numpy.array([1.0, zero]), gm, cdg, **values)
+    assert numpy.degrees(numpy.angle(beta[1] / beta[0])) == pytest.approx(-45.0, abs=0.01)
+
+
+def test_pair_coupling_matches_the_nodal_solution():
+    frequency = 2e4
+    s = 2j * math.pi * frequency
+    gm, ga, ca, gb, cb, c_pair, r1, gq2, cq2, r2 = 0.4e-6, 3e-6, 2e-12, 0.0, 1.5e-12, 1.3e-12, 0.7e6, 3e-6, 2e-12, 9e6
+    ya = ga + 1 / r2 + s * ca
+    yb = gb + 1 / r2 + 1 / (r1 + 1 / (gq2 + s * cq2)) + s * cb
+    nodes = numpy.linalg.solve(numpy.array([[ya + s * c_pair, -s * c_pair], [-s * c_pair, yb + s * c_pair]]), numpy.array([gm, gm]))
+    beta = handcalc.feedback(numpy.array([frequency]), gm, 0.0, ga, ca, gb, cb, c_pair, r1, gq2, cq2, r2)
+    assert beta[0] == pytest.approx(nodes[1] - nodes[0], rel=1e-9)
+    uncoupled = handcalc.feedback(numpy.array([frequency]), gm, 0.0, ga, ca, gb, cb, 0.0, r1, gq2, cq2, r2)
+    assert beta[0] != pytest.approx(uncoupled[0], rel=0.1)
 
 
 @pytest.mark.parametrize("hand, simulated", [({"pm_deg": 60.0, "ugf_hz": 2e4}, {"pm_deg": 64.0, "ugf_hz": 1e4}),
@@ -157,3 +179,44 @@ def test_operating_point_on_the_schematic_and_loop_on_the_netlist():
     assert ".include extracted.spice" in loop and "schematic.spice" not in loop
     assert "\nop\n" in point and "ac dec" not in point
     assert "hand_pair_plus_gm" in point and "hand_" not in loop and "ac dec" in loop
+
+
+WIRED = """* refcore, extracted
+.subckt refcore vdd vss ib ampout pgate vref iref irdy
+C0 va vss 30f
+C1 vss vb 10f
+C2 va vb 4f
+C3 va xamplifier_tail 8f
+C4 pgate ampout 5f
+C5 pgate vdd 7f
+C6 r2a_node_001 vss 9f
+C7 r1_node_002 r1_node_003 6f
+C8 rz_node_001 vdd 3f
+C9 xamplifier_stage1 vss 2f
+.ends refcore
+.subckt divider vdd vss hys tap
+C0 va vss 1p
+.ends divider
+"""
+
+
+def test_wiring_joins_each_capacitor_to_its_value():
+    added = handcalc.wiring(WIRED)
+    femto = {name: round(value * 1e15, 6) for name, value in added.items()}
+    assert femto == {"ca": 33.0, "cb": 10.0, "c_pair": 6.0, "cl": 7.0, "c1": 3.0}
+
+
+def test_wiring_of_a_schematic_is_the_estimated_pgate_wire():
+    assert handcalc.wiring(EXTRACTED) == {"cl": handcalc.PGATE_WIRE}
+
+
+@pytest.mark.parametrize("text, value", [("1.8e-14", 1.8e-14), ("30f", 30e-15), ("2.5P", 2.5e-12), ("1meg", 1e6), (".5u", 0.5e-6)])
+def test_spice_number(text, value):
+    assert handcalc.spice_number(text) == pytest.approx(value)
+
+
+def test_wiring_fails_on_a_garbled_capacitor():
+    with pytest.raises(measure.MeasureError):
+        handcalc.wiring(WIRED.replace("C9 xamplifier_stage1 vss 2f", "C9 xamplifier_stage1 vss 2q"))
+    with pytest.raises(measure.MeasureError):
+        handcalc.wiring(WIRED.replace("C9 xamplifier_stage1 vss 2f", "C9 xamplifier_stage1"))

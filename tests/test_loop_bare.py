@@ -33,7 +33,7 @@ def test_the_rest_of_the_amplifier_is_unchanged():
 
 @pytest.mark.parametrize("old, new", [("xzero stage1 compensation", "xnull stage1 compensation"),
                                       ("xzero stage1 compensation", "xzero stage1 stage1"),
-                                      ("vdd rppd w=1u l=6600u", "vdd rhigh w=1u l=6600u")])
+                                      ("vdd rppd w=1u l=7446u", "vdd rhigh w=1u l=7446u")])
 def test_an_unexpected_amplifier_fails(old, new):
     text = amplifier()
     assert old in text
