@@ -67,7 +67,7 @@ Operation
 
 On power-up the timer's discharge holds the timing capacitor C_T empty and ``rst_n`` low while the rail is below the qualifier's level of about 2.5 V, while the bandgap has not started, and while the rail is below the rising threshold. Once all three are good, C_T (2.0 pF) charges from a 10 nA copy of the bandgap current, and ``rst_n`` rises when C_T reaches ``vref``, about 120 us of charge after the start. After a 10 us power-up the start of the bias and the reference adds about 80 us more. The rising threshold lies about 60 mV above the falling threshold, near 2.95 V, so the macro releases on a 3.0 V rail.
 
-When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 5 to 8 us sets the assertion time. A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
+When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 6 to 9 us sets the assertion time. A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
 
 A loss of the rail stops the bias that the timer's guards depend on. The timer keeps a memory of the rail, and when the rail returns quickly from below about half its value it holds C_T empty and ``rst_n`` low, and starts the qualifier and the ready flag from not good, until the bias has restarted. On slower returns, on which the bias restarts early, the discharge latch holds C_T empty until its own empty sense, biased and running, reads it empty. The release after a loss of the rail therefore also takes the full delay after the rising crossing. After the rail has been lost to 0 V or 0.5 V for 20 us it comes 177 to 288 us after the crossing on a 10 us return, 207 to 353 us on a 100 us return, where ss_cold starts as late as after a 100 us power-up, and 152 to 290 us on a 200 us return (Known limits).
 
@@ -251,4 +251,4 @@ These are open and stand in ``signoff/pending`` with their reasons.
 - ``vref`` overshoots its final value by up to 52 % on power-up and comes back up to 16.6 mV below it, against 10 % and 1 mV, most at ff_hot. The 10 ms ramp meets both at every corner, and at tt the overshoot is met on the 30 us to 1 ms ramps. While it is below its final value the comparator's threshold at the rail is about 4.9 mV lower for each millivolt.
 - ``vref``/vdd in the loop's band is -46.6 to -49.7 dB at 1 kHz and -20.1 to -20.2 dB at 10 kHz on the drawn core, against -50 and -28 dB.
 - Runs of the drawn core outside the sign-off's benches found two more. Supply edges of 1 ns and power-up ramps of 100 ms stop ngspice on a time step too small at every corner. Neither case is a bench of the sign-off yet.
-- At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us (``runs/crossings.txt``).
+- At ss MOS, 3.6 V and 0 C with worst-case passives, outside the sign-off corners, the assertion on the 1 V/us fall takes 10.57 us on the schematic (``runs/crossings.txt``).

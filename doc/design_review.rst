@@ -19,7 +19,7 @@ First review
      - Cc tied ``pgate`` to a stage-1 node referenced to ground. The supply step's return edge then moved the mirror gate-source voltage by up to 190 mV and ``vref`` overshot the tap margin. The fall and the slow trip ramp made stage 1 recharge Cc, which cost up to 34 us of assertion time and up to 85 mV of threshold.
      - serious
      - Folded first stage with a pmos mirror load and a pmos common-source second stage, so Cc and Rz join two nodes referenced to vdd. Mirrors at about 0.5 V overdrive.
-     - ``step_no_reset``, ``assert_time``, ``vfall`` and ``hysteresis`` at every corner, ``loop.psr_db``. The planted compensation fault ties Rz's body to vss (``rz_body_on_vss``, caught by ``step_no_reset``), and the loop with Rz shorted is recorded at every corner on the schematic (``make loop_bare``), where the phase margin at ff_hot falls to 54.1 deg.
+     - ``step_no_reset``, ``assert_time``, ``vfall`` and ``hysteresis`` at every corner, ``loop.psr_db``. The planted compensation fault ties Rz's body to vss (``rz_body_on_vss``, caught by ``step_no_reset``), and the loop with Rz shorted is run at every corner on the schematic (``make loop_bare``), where the phase margin is 55.5 deg at tt and the DC solve fails at ss_cold and ff_hot.
    * - 2
      - A ready flag at half of ``iref`` only proves ``vref`` above 0.3 V. On the 10 ms ramp the comparator then called a 2.0 V rail good for longer than the release delay.
      - serious

@@ -124,7 +124,7 @@ Time step too small with the revised circuits
    With the revised core, bias, comparator and timer, about one run in twenty stopped on a time step too small, at a slow edge in the comparator's third stage, at the comparator's flip on the falling ramp, and most often at the ready trigger about 70 us into a 10 us power-up. Each stop was repeatable, and almost any change to the circuit or the options moved it to another run. The comparator alone, with ideal bias and inputs, ran 144 ramps of 20 us to 2 ms with step limits of 0.5 and 5 us at the three corners and eight seeds without a stop. Other options were tried on the 33 trip runs of one candidate (``runs/attempts/second_revision.txt``). None of trapezoidal integration, a looser ``abstol``, the default ``trtol`` or a 0.1 Pohm shunt on every node helped. A 1 Tohm shunt on every node stopped none of the runs, but it raised every threshold by 11 to 21 mV through the divider's nodes, so it stays out of the sign-off options. The ready trigger's change (below) took the stops in the first 110 us of power-up from 2 of 90 runs to none, and the sign-off run that followed had no stop.
 
 Assertion slow at the slow crossing (open)
-   At ss MOS, 3.6 V and 0 C with worst-case passives, one of the crossings of the specification's ranges, the assertion on the 1 V/us fall took 10.57 us. The rhigh string needs about 7 us to carry the 0.9 V fall to the tap, and ``vref`` dips by 29 mV on the fall, which delays the crossing further. A lumped capacitor pair across the string in its ratio made it worse (11.9 us), because the string's inner nodes pulled the tap back up. A faster string costs supply current or matching, so the case stands in ``signoff/pending``.
+   At ss MOS, 3.6 V and 0 C with worst-case passives, one of the crossings of the specification's ranges, the assertion on the 1 V/us fall took 10.57 us on the schematic. The rhigh string needs about 7 us to carry the 0.9 V fall to the tap, and ``vref`` dips by 29 mV on the fall, which delays the crossing further. A lumped capacitor pair across the string in its ratio made it worse (11.9 us), because the string's inner nodes pulled the tap back up. A faster string costs supply current or matching, so the case stands in ``signoff/pending``.
 
 Drawn core
 ----------
