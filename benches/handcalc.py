@@ -189,40 +189,48 @@ def spice_number(text):
     return float(found.group(1)) * SCALES[found.group(2)]
 
 
+def core_capacitors(netlist):
+    """(first net, second net, farads) of every capacitor inside the reference core's subcircuit."""
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".subckt", ".ends"):
+            inside = keyword == ".subckt" and len(words) > 1 and words[1].lower() == CORE
+        elif inside and keyword.startswith("c"):
+            try:
+                yield words[1], words[2], spice_number(words[3])
+            except (IndexError, ValueError):
+                raise measure.MeasureError(f"unreadable capacitor in the reference core: {line.strip()}") from None
+
+
+def chain(net):
+    """The resistor whose units a net joins, or None."""
+    found = re.fullmatch(r"(\w+)_node_\d+", net)
+    return found.group(1) if found else None
+
+
 def wiring(netlist):
     """What the capacitors of the simulated netlist's reference core add to the prediction's values.
 
     A capacitor to the tail joins the coupling of va and vb as the pair's gates do, and a uniform RC
-    line loads each end with a third of its capacitance. A core without capacitors of its own is a
-    schematic, and only the estimated wire on pgate is added.
+    line loads each end with a third of its capacitance. A capacitor across one resistor's units, or
+    between pgate and ampout, which the probe joins, loads nothing. A core without capacitors of its
+    own is a schematic, and only the estimated wire on pgate is added.
     """
-    added, inside = {}, False
-    for line in netlist.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CORE
-            continue
-        if keyword == ".ends" or not (inside and keyword.startswith("c")):
-            inside = inside and keyword != ".ends"
-            continue
-        try:
-            first, second, value = words[1], words[2], spice_number(words[3])
-        except (IndexError, ValueError):
-            raise measure.MeasureError(f"unreadable capacitor in the reference core: {line.strip()}") from None
+    added = {}
+    for first, second, value in core_capacitors(netlist):
         ends = {first, second}
-        chains = {found.group(1) for net in ends for found in [re.fullmatch(r"(\w+)_node_\d+", net)] if found}
+        chains = {chain(net) for net in ends}
         if ends == {"va", "vb"}:
             shares = [("c_pair", 1.0)]
         elif TAIL in ends and ends & {"va", "vb"}:
             shares = [("c_pair", 0.25)]
-        elif len(chains) == 1 and all(re.fullmatch(rf"{next(iter(chains))}_node_\d+", net) for net in ends):
+        elif len(chains) == 1 and None not in chains or ends == {"pgate", "ampout"}:
             shares = []
         else:
             shares = [(WIRED_NETS[net], 1.0) for net in ends if net in WIRED_NETS]
-            shares += [(name, 1.0 / 3.0) for chain in chains & WIRED_CHAINS.keys() for name in WIRED_CHAINS[chain]]
-            if {WIRED_NETS.get(net) for net in ends} == {"cl"}:
-                shares = []
+            shares += [(name, 1.0 / 3.0) for name in chains if name in WIRED_CHAINS for name in WIRED_CHAINS[name]]
         for name, share in shares:
             added[name] = added.get(name, 0.0) + share * value
     return added or {"cl": PGATE_WIRE}

@@ -67,7 +67,7 @@ Operation
 
 On power-up the timer's discharge holds the timing capacitor C_T empty and ``rst_n`` low while the rail is below the qualifier's level of about 2.5 V, while the bandgap has not started, and while the rail is below the rising threshold. Once all three are good, C_T (2.0 pF) charges from a 10 nA copy of the bandgap current, and ``rst_n`` rises when C_T reaches ``vref``, about 120 us of charge after the start. After a 10 us power-up the start of the bias and the reference adds about 80 us more. The rising threshold lies about 60 mV above the falling threshold, near 2.95 V, so the macro releases on a 3.0 V rail.
 
-When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 6 to 9 us sets the assertion time. A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
+When the rail falls through the falling threshold, the comparator drops its decision, the logic forces ``rst_n`` low within a few tens of nanoseconds and empties C_T, and the divider takes its rising ratio. The comparator's lag of 6 to 9 us sets the assertion time on the 1 V/us fall to 2.7 V. A fall that stops just below the threshold leaves the comparator little overdrive, and one to 2.8 V asserts after 14 us at tt and 20 us at ff_hot, as it did before the compensation was resized. These are runs of the drawn core outside the sign-off's benches (``runs/attempts/compensation.txt``). A dip that the comparator sees, however short, empties C_T, so every release after it takes the full delay.
 
 A loss of the rail stops the bias that the timer's guards depend on. The timer keeps a memory of the rail, and when the rail returns quickly from below about half its value it holds C_T empty and ``rst_n`` low, and starts the qualifier and the ready flag from not good, until the bias has restarted. On slower returns, on which the bias restarts early, the discharge latch holds C_T empty until its own empty sense, biased and running, reads it empty. The release after a loss of the rail therefore also takes the full delay after the rising crossing. After the rail has been lost to 0 V or 0.5 V for 20 us it comes 177 to 288 us after the crossing on a 10 us return, 207 to 353 us on a 100 us return, where ss_cold starts as late as after a 100 us power-up, and 152 to 290 us on a 200 us return (Known limits).
 

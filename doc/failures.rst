@@ -40,7 +40,7 @@ Boost follower left on at the operating point
    The boost node has no DC level of its own, and a DC operating point left the follower on, ``nbias`` at 1.8 V and the amplifier at ten times its current. A bleed device copied from the sink diode now empties the node once ``nbias`` is up.
 
 Phase margin read at the transient operating point
-   The loop bench took its AC operating point from ngspice's transient operating point and read 65.9 / 70.2 / 59.7 deg on the drawn core. The nodes agreed with a DC solution to within 0.1 mV, but the AC run that follows the transient gave the npn units the wrong small-signal conductance. The 512-unit diode behind R1 read 9.1 uS at tt, against the 2.6 uS of its current over the thermal voltage, so the diode nodes had the wrong impedances. A small deck of four units behind a resistor shows the same, and a DC solve after the transient, with the fallback switched off, reads right. The bench now takes a plain DC solve from nodesets on the core's main nodes, which gave 56.6 / 61.5 / 50.8 deg (``runs/attempts/loop_plain_operating_point.txt``).
+   The loop bench took its AC operating point from ngspice's transient operating point and read 65.9 / 70.2 / 59.7 deg on the drawn core. The nodes agreed with a DC solution to within 0.1 mV, but the AC run that follows the transient gave the npn units the wrong small-signal conductance. The 512-unit diode behind R1 read 9.1 uS at tt, against the 2.6 uS of its current over the thermal voltage, so the diode nodes had the wrong impedances. In a small deck of four units behind a resistor the AC run after the transient read the diode node 2.6 % low, and a DC solve after the transient, with the fallback switched off, read it right. The bench now takes a plain DC solve from nodesets on the core's main nodes, which gave 56.6 / 61.5 / 50.8 deg (``runs/attempts/loop_plain_operating_point.txt``).
 
    The compensation had been sized against the high reading. At ff_hot the crossover lay at 11.2 kHz, and the load mirror's pole near 20 kHz, the mirrors' gate-drain transcapacitance and the drawn wiring on ``va``, ``vb`` and ``pgate`` took most of the phase there. Cc went from 2.0 to 2.5 pF, which lowers the crossover to 9.5 kHz at ff_hot, and Rz from 1.7 to 1.9 MΩ, which brings the zero at ff_hot from about 73 to 51 kHz by the hand figures. The drawn core now has 66.3 / 70.7 / 60.9 deg. Rz of 2.2 MΩ gave 63.1 deg at ff_hot, but after the 1 V/us fall there ``vref`` came back from its dip and then sank about 7 mV below its level at 2.7 V for some 10 us, level with the tap, and the assertion took 14.4 us against 10 us. A larger Cc slowed the release after a fast power-up at ss_cold (``runs/attempts/compensation.txt``). With the kept sizes the loop rings less on power-up. Every return below the final value fell, and every overshoot but three, which rose after the 30 us and 1 ms ramps at ss_cold (10.5 to 12.1 % and 13.3 to 14.1 %) and after the 100 us ramp at tt (6.1 to 8.1 %, within its 10 %). The release after 30 to 300 us ramps at ss_cold came about 4 % later, the supply rejection at 1 kHz moved by up to 0.2 dB and that at 10 kHz improved by about 1 dB.
 
@@ -207,7 +207,7 @@ Timestep too small at the timer's logic
    Whole-macro transients stopped at the flips of the timer's starved Schmitt triggers and gates, always reported at the first npn13G2 instance, which names only the first device that failed its convergence test as the solution wandered, not the cause. Three causes were found and fixed. The inner nodes of series stacks of 200 um devices floated to ±7 V, so each stack is now one 800 um device. Schmitt triggers whose inner nodes carried only their junctions flipped with no capacitance to limit the regeneration, so the logic nodes now carry an estimated 20 fF (5 fF inside the NAND stack) and the triggers' inner nodes 50 fF. The remaining stops came when an ``rst_n`` edge pulled a current spike through the bench's 10 Ω source into a rail with no capacitance at all, and they were fixed by the rail's own estimated capacitance (2 pF, mostly the nwell under Rz), by the sign-off options ``method=gear reltol=1e-4 abstol=1e-11 vntol=5e-5 trtol=1``, and by a 0.3 us step limit in the dip bench and 1 us in the dwell bench.
 
 Solver stops with the resized compensation
-   The first sign-off run with Cc of 2.5 pF and Rz of 1.9 MΩ stopped ngspice at three places that had run through before. The ``op`` bench's DC solve stalled in source stepping at a rail of 1.16 V at ss_cold with Rz's units 43.59 um long, and ran with units of 42.5, 43.2, 43.8 and 44.0 um, so they are drawn 43.8 um long. The ``dip`` bench stopped on a time step too small at the 10 ns fall of its seventh dip at ff_hot, with steps of at most 0.2, 0.25 or 0.3 us, with KLU and with trapezoidal integration, and ran through with 1 Pohm on every node, which it now carries. The ``model`` bench's timer run stopped at ss_cold with steps of at most 1 us and runs with 0.5 us.
+   Each resizing of the compensation moved ngspice's stops to runs that had gone through before. With Rz of 2.2 MΩ the sign-off run stopped on a time step too small in ``pwrup_slow`` and ``cycle_200us`` at tt, and the ``op`` bench's DC solve stalled at ss_cold. With 1.9 MΩ in units 43.59 um long the DC solve still stalled in source stepping at a rail of 1.16 V at ss_cold, and it ran with units of 42.5, 43.2, 43.8 and 44.0 um, so they are drawn 43.8 um long. In the sign-off run of that drawing the ``dip`` bench stopped on a time step too small at the 10 ns fall of its seventh dip at ff_hot, with steps of at most 0.2, 0.25 or 0.3 us, with KLU and with trapezoidal integration, and ran through with 1 Pohm on every node, which it now carries. The ``model`` bench's timer run stopped at ss_cold with steps of at most 1 us and runs with 0.5 us.
 
 Loop operating point at zero current
    The bias and the core also balance at zero current, and their start-ups act only on a rising rail, so a DC operating point found the stopped state and the loop gain was near zero. The loop bench then took its operating point from a 400 us and later a 2 ms transient from 0 V (ngspice's ``optran``), and now from a DC solve started at nodesets on the running core (Phase margin read at the transient operating point). The timer stopped that transient, so the loop bench carries a copy of the timer's load on ``vref`` instead of the timer.
